@@ -1,0 +1,106 @@
+KEET current buffer loops and input resistance
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+.include $ROOT/spice/keet_cb.spice
+xbias vdd vss nbias pbias nres keet_bias
+
+* bridge driven from its held drive, stimulus on the drive rails
+vdhi drive_hi 0 DC {vdd} AC 0
+vdlo drive_lo 0 DC 0 AC 0
+xdrive drive_hi drive_lo drive_hi drive_hi drive_hi drive_lo drive_lo drive_lo dp1 dp2 dp3 dn1 dn2 dn3 keet_drive
+xbridge dp1 dp2 dp3 dn1 dn2 dn3 sp1 sp2 sp3 in1 in2 in3 vss keet_bridge
+vsensep1 sp1 ip1 0
+vsensep2 sp2 ip2 0
+vsensep3 sp3 ip3 0
+
+* clocks parked with pK high
+vclock45 p45 0 {vdd}
+vclock90 p90 0 {vdd}
+vclock135 p135 0 {vdd}
+vclock225 p225 0 0
+vclock270 p270 0 0
+vclock315 p315 0 0
+
+* buffer with the common-mode loop opened for Tian's probe
+xbuffer vdd vss ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias op on cmout cmgate keet_cb_core
+vprobecm cmgate cmout dc 0 ac 0
+iprobecm 0 cmgate dc 0 ac 0
+
+* integrator load
+vsample sample 0 0
+vtransfer transfer 0 0
+xintegrator vdd vss op on sample transfer nbias vctrl keet_ota
+
+* separate outer and middle slices with the booster loop opened
+* Their drains are held where the common-mode loop holds them in the buffer.
+vbslice bslice 0 0.31
+vdslice dslice 0 0.83
+vcmslice cmslice 0 {vdd}
+xsegmentouter bslice inouter vss rhigh w=2u l=661.4u
+xsegmentmiddle bslice inmiddle vss rhigh w=2u l=472.6u
+xouter vdd vss inouter dslice boostouter gateouter cmslice nbias pbias keet_cb_slice
+xmiddle vdd vss inmiddle dslice boostmiddle gatemiddle cmslice nbias pbias keet_cb_slice
+vprobeouter gateouter boostouter dc 0 ac 0
+iprobeouter 0 gateouter dc 0 ac 0
+vprobemiddle gatemiddle boostmiddle dc 0 ac 0
+iprobemiddle 0 gatemiddle dc 0 ac 0
+
+.control
+set num_threads=1
+save v(ip1) v(ip2) v(cmgate) v(gateouter) v(gatemiddle) i(vsensep1) i(vsensep2) i(vprobecm) i(vprobeouter) i(vprobemiddle)
+
+* input resistance at 236 kHz
+alter vdhi acmag=0.5
+alter vdlo acmag=-0.5
+ac lin 1 236k 236k
+let zouter = v(ip1)/i(vsensep1)
+let zmiddle = v(ip2)/i(vsensep2)
+let rin = real(zouter)
+let lag = 1000*imag(zouter)/459e3
+echo "rin_ohm = $&rin"
+let rinm = real(zmiddle)
+let lagm = 1000*imag(zmiddle)/328e3
+echo "rin_middle_ohm = $&rinm"
+echo "lag_outer_mrad = $&lag"
+echo "lag_middle_mrad = $&lagm"
+alter vdhi acmag=0
+alter vdlo acmag=0
+
+* voltage injection then current injection
+alter vprobecm acmag=1
+alter vprobeouter acmag=1
+alter vprobemiddle acmag=1
+ac dec 20 1k 1g
+alter vprobecm acmag=0
+alter vprobeouter acmag=0
+alter vprobemiddle acmag=0
+alter iprobecm acmag=1
+alter iprobeouter acmag=1
+alter iprobemiddle acmag=1
+ac dec 20 1k 1g
+
+* combine the two runs
+let tcm = -1/(1-1/(2*(ac2.i(vprobecm)*v(cmgate)-ac2.v(cmgate)*i(vprobecm))+ac2.v(cmgate)+i(vprobecm)))
+let touter = -1/(1-1/(2*(ac2.i(vprobeouter)*v(gateouter)-ac2.v(gateouter)*i(vprobeouter))+ac2.v(gateouter)+i(vprobeouter)))
+let tmiddle = -1/(1-1/(2*(ac2.i(vprobemiddle)*v(gatemiddle)-ac2.v(gatemiddle)*i(vprobemiddle))+ac2.v(gatemiddle)+i(vprobemiddle)))
+let magcm = mag(tcm)
+let magouter = mag(touter)
+let magmiddle = mag(tmiddle)
+let phasecm = 180+ph(tcm)*180/pi
+let phaseouter = 180+ph(touter)*180/pi
+let phasemiddle = 180+ph(tmiddle)*180/pi
+meas ac unitycm when magcm=1 fall=1
+meas ac unityouter when magouter=1 fall=1
+meas ac unitymiddle when magmiddle=1 fall=1
+meas ac pmcm find phasecm at=unitycm
+meas ac pmouter find phaseouter at=unityouter
+meas ac pmmiddle find phasemiddle at=unitymiddle
+let pm = min(pmcm, min(pmouter, pmmiddle))
+echo "pm_cm_deg = $&pmcm"
+echo "pm_outer_deg = $&pmouter"
+echo "pm_middle_deg = $&pmmiddle"
+echo "pm_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,60 @@
+KEET loop lock and fast conversion
+.include $ROOT/spice/keet.spice
+
+* supply ramp from 0
+vsup vsup 0 PWL 0 0 10u {vdd}
+rsup vsup vdd 1
+xdut vdd 0 ck vctrl keet
+
+* RTC clock, reset, mode and start through real source impedances
+vrtc rtc_src 0 PULSE 0 {vdd} 1u 5n 5n 15.2538u 30.517578u
+rrtc rtc_src rtc 1k
+crtc rtc 0 20f
+vrst rst_src 0 PWL 0 0 20u 0 20.1u {vdd}
+rrst rst_src rst_n 1k
+vfine fine 0 0
+vstart start_src 0 PWL 0 0 150u 0 150.1u {vdd}
+rstart start_src start 1k
+cck_load ck 0 10f
+
+* conversion controller, co-simulated in Icarus
+aadc [start fine rst_n rtc ck] [d_start d_fine d_rst_n d_rtc d_ck] to_logic
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+aconv [d_start d_fine d_rst_n d_rtc d_ck] [d_gate d_done c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/keet_conv_cosim.vvp"]
+adac [d_gate d_done] [gate done] to_analog
+.model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
+
+* second bridge with its drive and buffer load, for f0
+vdhi drive_hi 0 DC {vdd} AC 0.5
+vdlo drive_lo 0 DC 0 AC -0.5
+vop op_hold 0 0.6
+von on_hold 0 0.6
+xload vdd 0 drive_hi drive_lo op_hold on_hold keet_bridge_load
+
+.control
+set num_threads=1
+save v(ck) v(rtc) v(gate) i(vsup) v(vctrl)
++ i(v.xload.vp1) i(v.xload.vp2) i(v.xload.vp3) i(v.xload.vn1) i(v.xload.vn2) i(v.xload.vn3)
+
+* bridge zero-phase frequency
+ac dec 100 100k 600k
+let ibridge = i(v.xload.vp1) + i(v.xload.vp2) + i(v.xload.vp3) - i(v.xload.vn1) - i(v.xload.vn2) - i(v.xload.vn3)
+let phase_deg = 180 / pi * cph(ibridge)
+wrdata bridge_phase.txt phase_deg
+
+* ramp, lock and one fast conversion
+tran 5n 1135u 0 20n
+wrdata ck.txt v(ck)
+wrdata rtc.txt v(rtc)
+wrdata gate.txt v(gate)
+meas tran idd avg i(vsup) from=400u to=1100u
+meas tran vctrl_min min v(vctrl) from=400u to=1100u
+meas tran vctrl_max max v(vctrl) from=400u to=1100u
+let idd_ua = -idd * 1e6
+echo "idd_ua = $&idd_ua"
+echo "vctrl_min_v = $&vctrl_min"
+echo "vctrl_max_v = $&vctrl_max"
+echo "lock_start_us = 150"
+.endc
+.end

@@ -1,0 +1,59 @@
+KEET lock error from mismatch
+.include $ROOT/spice/keet.spice
+
+* The design f0 is the typical .ac value of the schematic bridge. Only the spread
+* of lock_error_pct over the samples is judged, so its exact value does not matter.
+.param f0_design=235.96k
+.param step=0
+.param ck_period={1 / (4 * f0_design * (1 + step))}
+
+vdd vdd 0 {vdd}
+xbias vdd 0 nbias pbias nres keet_bias
+
+* VCO clock from a source through its output resistance
+vck ck_src 0 PULSE 0 {vdd} 0 1n 1n {ck_period / 2 - 1n} {ck_period}
+rck ck_src ck 1k
+cck ck 0 20f
+
+* divider, drive, bridge and buffer with the clocks running
+xdiv vdd 0 ck p0 p45 p90 p135 p180 p225 p270 p315 sample transfer keet_div
+xdrive vdd 0 p315 p0 p45 p135 p180 p225 dp1 dp2 dp3 dn1 dn2 dn3 keet_drive
+xbridge dp1 dp2 dp3 dn1 dn2 dn3 ip1 ip2 ip3 in1 in2 in3 0 keet_bridge
+xcb vdd 0 ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias op on keet_cb
+
+* integrator inputs held at their locked level, output current measured
+vop op 0 0.82
+von on 0 0.82
+
+.control
+set num_threads=1
+save i(vop) i(von)
+
+* detector output at 4 f0, averaged over drive periods 6 to 14
+let period = 1 / 235.96e3
+let start = 6 * period
+let stop = 14 * period
+tran 5n 60u 0 20n
+let differential = i(von) - i(vop)
+meas tran at_lock avg differential from=$&start to=$&stop
+
+* the same at 0.5 percent above
+alterparam step=0.005
+reset
+let period = 1 / (235.96e3 * 1.005)
+let start = 6 * period
+let stop = 14 * period
+tran 5n 60u 0 20n
+let differential = i(von) - i(vop)
+meas tran above_lock avg differential from=$&start to=$&stop
+
+* frequency where the detector output crosses zero
+let slope = (above_lock - at_lock) / 0.005
+let lock_error = -100 * at_lock / slope
+let gain_ua = slope * 1e6
+let output_na = at_lock * 1e9
+echo "detector_gain_ua = $&gain_ua"
+echo "detector_output_na = $&output_na"
+echo "lock_error_pct = $&lock_error"
+.endc
+.end

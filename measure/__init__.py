@@ -1,0 +1,1 @@
+"""KEET waveform measurements."""

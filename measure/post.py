@@ -1,0 +1,137 @@
+"""Post steps of the loop, supply, ripple and vco benches."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import figures
+from .waveform import MeasurementError, read_columns, read_trace, rising_edges, falling_edges
+
+FAST_PERIODS = 32
+
+
+def run_folder():
+    """The folder of the run that the post step measures."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def logged_values(path, names):
+    """Values printed by the deck as 'name = number' in its log."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such log")
+    text = path.read_text(errors="replace")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.M)
+        if not found:
+            raise MeasurementError(f"{path}: no value printed for {name}")
+        try:
+            values[name] = float(found[-1])
+        except ValueError:
+            raise MeasurementError(f"{path}: {name} = {found[-1]} is not a number") from None
+    return values
+
+
+def zero_phase_khz(path):
+    """Bridge zero-phase frequency from an .ac file of frequency and phase in degrees."""
+    data = read_columns(path, columns=2, min_rows=4)
+    return figures.zero_phase_frequency(data[:, 0], data[:, 1]) / 1e3
+
+
+def loop(folder):
+    """Lock error, settling and count error of the whole loop run."""
+    log = logged_values(folder / "run.log", ["count", "lock_start_us"])
+    f0_khz = zero_phase_khz(folder / "bridge_phase.txt")
+    gate_time, gate = read_trace(folder / "gate.txt")
+    opened = rising_edges(gate_time, gate)
+    closed = falling_edges(gate_time, gate)
+    if len(opened) != 1 or len(closed) != 1:
+        raise MeasurementError(f"gate opened {len(opened)} and closed {len(closed)} times, expected once")
+    rtc_time, rtc = read_trace(folder / "rtc.txt")
+    rtc_edges = rising_edges(rtc_time, rtc)
+    first = rtc_edges[rtc_edges < opened[0]]
+    last = rtc_edges[rtc_edges < closed[0]]
+    if len(first) == 0:
+        raise MeasurementError("no rtc edge ahead of the gate")
+    periods = len(last) - len(first)
+    if periods != FAST_PERIODS:
+        raise MeasurementError(f"gate spans {periods} rtc periods, expected {FAST_PERIODS}")
+    gate_open, gate_close = first[-1], last[-1]
+    time, clock = read_trace(folder / "ck.txt", until=gate_close)
+    edges = rising_edges(time, clock)
+
+    locked = figures.mean_frequency(edges, gate_open, gate_close)
+    final = figures.mean_frequency(edges, gate_close - 100e-6, gate_close)
+    settle = figures.settle_time(edges, final, origin=0.0)
+    print(f"f0_khz = {f0_khz:.4f}")
+    print(f"f_lock_khz = {locked / 1e3:.4f}")
+    print(f"error_pct = {figures.shift_pct(locked, 4e3 * f0_khz):.4f}")
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"count_error_lsb = {figures.count_error(log['count'], edges, gate_open, gate_close):.0f}")
+
+
+def supply(folder):
+    """Spread of the locked frequency over the supply range, against 1.20 V."""
+    log = logged_values(folder / "run.log", ["window_start_us", "window_stop_us"])
+    start, stop = log["window_start_us"] * 1e-6, log["window_stop_us"] * 1e-6
+    locked = {}
+    for name in ("1v08", "1v20", "1v32"):
+        time, clock = read_trace(folder / f"ck_{name}.txt", until=stop)
+        locked[name] = figures.mean_frequency(rising_edges(time, clock), start, stop)
+        print(f"f_{name}_khz = {locked[name] / 1e3:.4f}")
+    shift = figures.worst_shift_pct([locked["1v08"], locked["1v32"]], locked["1v20"])
+    print(f"shift_pct = {shift:.4f}")
+
+
+def ripple(folder):
+    """Shift of the mean locked frequency under supply ripple, against a clean run."""
+    log = logged_values(folder / "run.log", ["window_start_us", "window_stop_us"])
+    start, stop = log["window_start_us"] * 1e-6, log["window_stop_us"] * 1e-6
+    locked = {}
+    for name in ("clean", "ripple"):
+        time, clock = read_trace(folder / f"ck_{name}.txt", until=stop)
+        locked[name] = figures.mean_frequency(rising_edges(time, clock), start, stop)
+        print(f"f_{name}_khz = {locked[name] / 1e3:.4f}")
+    print(f"shift_pct = {abs(figures.shift_pct(locked['ripple'], locked['clean'])):.4f}")
+
+
+def vco(folder):
+    """VCO frequencies at the ends of the control range against four times the bridge f0."""
+    log = logged_values(folder / "run.log", ["window_start_us", "window_stop_us"])
+    start, stop = log["window_start_us"] * 1e-6, log["window_stop_us"] * 1e-6
+    target = 4e3 * zero_phase_khz(folder / "bridge_phase.txt")
+    frequency = {}
+    for name in ("low", "high"):
+        time, clock = read_trace(folder / f"ck_{name}.txt", until=stop)
+        frequency[name] = figures.mean_frequency(rising_edges(time, clock), start, stop)
+        print(f"f_{name}_khz = {frequency[name] / 1e3:.4f}")
+    print(f"f0_khz = {target / 4e3:.4f}")
+    print(f"low_margin_pct = {-figures.shift_pct(frequency['low'], target):.3f}")
+    print(f"high_margin_pct = {figures.shift_pct(frequency['high'], target):.3f}")
+
+
+BENCHES = {"loop": loop, "supply": supply, "ripple": ripple, "vco": vco}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", help="run folder (default: SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = Path(arguments.folder) if arguments.folder else run_folder()
+        print(f"measuring {arguments.bench} in {folder}", file=sys.stderr)
+        BENCHES[arguments.bench](folder)
+    except MeasurementError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

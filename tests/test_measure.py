@@ -1,0 +1,186 @@
+"""Tests of the waveform measurements."""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import figures, post
+from measure.waveform import MeasurementError, falling_edges, read_trace, rising_edges
+
+CASES = Path(__file__).parent / "cases"
+VDD = 1.2
+
+
+def square(frequency, stop, duty=0.5, delay=0.0, edge=1e-9, vdd=VDD):
+    """Square wave with linear edges, written at its corners as ngspice breakpoints would be."""
+    period = 1 / frequency
+    starts = delay + period * np.arange(int((stop - delay) / period) + 1)
+    corners = np.column_stack([starts, starts + edge, starts + duty * period,
+                               starts + duty * period + edge]).ravel()
+    levels = np.tile([0.0, vdd, vdd, 0.0], len(starts))
+    keep = corners < stop
+    time = np.concatenate([[0.0], corners[keep], [stop]])
+    value = np.concatenate([[0.0], levels[keep], [levels[keep][-1]]])
+    return time, value
+
+
+def swept_square(frequency_of_time, stop, step=2e-9, vdd=VDD):
+    """Square wave whose frequency follows a function of time."""
+    time = np.arange(0.0, stop, step)
+    phase = np.cumsum(frequency_of_time(time)) * step
+    value = np.where(np.mod(phase, 1.0) < 0.5, vdd, 0.0)
+    return time, value
+
+
+def write_trace(path, time, value):
+    np.savetxt(path, np.column_stack([time, value]), fmt="%.9e")
+
+
+# edges and frequency
+def test_square_frequency_is_exact():
+    time, value = square(943e3, 60e-6)
+    edges = rising_edges(time, value)
+    assert figures.mean_frequency(edges, 5e-6, 55e-6) == pytest.approx(943e3, rel=1e-6)
+
+
+def test_rising_and_falling_edges_are_not_swapped():
+    time, value = square(1e6, 5e-6, duty=0.3, delay=0.2e-6)
+    rising = rising_edges(time, value)
+    falling = falling_edges(time, value)
+    assert rising[0] == pytest.approx(0.2e-6 + 0.5e-9, abs=1e-11)
+    assert falling[0] == pytest.approx(0.2e-6 + 0.3e-6 + 0.5e-9, abs=1e-11)
+
+
+def test_mean_frequency_needs_a_whole_drive_period():
+    time, value = square(1e6, 3e-6)
+    with pytest.raises(MeasurementError):
+        figures.mean_frequency(rising_edges(time, value), 0.0, 3e-6)
+
+
+# settling
+def test_settle_time_of_a_frequency_step():
+    time, value = swept_square(lambda t: np.where(t < 40e-6, 1.03e6, 1.0e6), 120e-6)
+    edges = rising_edges(time, value)
+    settle = figures.settle_time(edges, 1.0e6, tolerance=1e-3)
+    assert 40e-6 <= settle <= 40e-6 + 5e-6
+
+
+def test_settle_time_fails_when_never_settled():
+    time, value = swept_square(lambda t: 1.0e6 + 20e3 * np.sin(2 * np.pi * 20e3 * t), 100e-6)
+    edges = rising_edges(time, value)
+    with pytest.raises(MeasurementError):
+        figures.settle_time(edges, 1.0e6, tolerance=1e-3)
+
+
+# shifts and worst picks
+def test_shift_sign():
+    assert figures.shift_pct(1.01e6, 1.0e6) == pytest.approx(1.0)
+    assert figures.shift_pct(0.99e6, 1.0e6) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("pair", [(1.001e6, 0.997e6), (0.997e6, 1.001e6)])
+def test_worst_shift_in_both_orders(pair):
+    assert figures.worst_shift_pct(list(pair), 1.0e6) == pytest.approx(0.3)
+
+
+# zero-phase frequency
+def test_wien_zero_phase_frequency():
+    resistance, capacitance = 135e3, 5e-12
+    frequency = np.logspace(4, 7, 61)
+    x = 2 * np.pi * frequency * resistance * capacitance
+    phase = np.degrees(-np.arctan2(x - 1 / x, 3.0))
+    expected = 1 / (2 * math.pi * resistance * capacitance)
+    assert figures.zero_phase_frequency(frequency, phase) == pytest.approx(expected, rel=1e-4)
+
+
+def test_zero_phase_needs_one_crossing():
+    frequency = np.logspace(4, 7, 31)
+    with pytest.raises(MeasurementError):
+        figures.zero_phase_frequency(frequency, np.full(31, 10.0))
+
+
+# counter against edges
+@pytest.mark.parametrize("count, expected", [(10, 0), (11, 1), (9, -1)])
+def test_count_error(count, expected):
+    edges = np.arange(0.5, 20.5, 1.0)
+    assert figures.count_error(count, edges, 2.0, 12.0) == expected
+
+
+# bad waveform files
+@pytest.mark.parametrize("name", ["garbled.txt", "truncated.txt", "empty.txt", "backwards.txt",
+                                  "three_columns.txt", "missing.txt"])
+def test_bad_files_fail(name):
+    with pytest.raises(MeasurementError):
+        read_trace(CASES / name)
+
+
+def test_trace_must_cover_the_window(tmp_path):
+    time, value = square(1e6, 10e-6)
+    write_trace(tmp_path / "short.txt", time, value)
+    with pytest.raises(MeasurementError):
+        read_trace(tmp_path / "short.txt", until=20e-6)
+
+
+# whole post steps on synthetic runs
+def make_loop_run(folder, log="loop_log.txt", vco=943.5e3, f0=235.785e3):
+    shutil.copy(CASES / log, folder / "run.log")
+    frequency = np.logspace(4, 7, 61)
+    x = frequency / f0
+    np.savetxt(folder / "bridge_phase.txt",
+               np.column_stack([frequency, np.degrees(-np.arctan2(x - 1 / x, 3.0))]))
+    rtc_period = 1 / 32768
+    time = np.arange(0.0, 1.2e-3, 2e-9)
+    write_trace(folder / "ck.txt", *square(vco, 1.2e-3))
+    write_trace(folder / "rtc.txt", time, np.where(np.mod(time, rtc_period) < rtc_period / 2, 0, VDD))
+    opening = 5.5 * rtc_period
+    gate = np.where((time > opening) & (time < opening + 32 * rtc_period), VDD, 0)
+    write_trace(folder / "gate.txt", time, gate)
+
+
+def test_loop_post(tmp_path, capsys):
+    make_loop_run(tmp_path)
+    post.loop(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["f0_khz"]) == pytest.approx(235.785, rel=1e-4)
+    assert float(printed["error_pct"]) == pytest.approx(100 * (943.5 / (4 * 235.785) - 1), abs=2e-3)
+    assert abs(float(printed["count_error_lsb"]) - (921 - 943.5e3 * 32 / 32768)) <= 1
+
+
+def test_loop_post_fails_on_garbled_log(tmp_path):
+    make_loop_run(tmp_path, log="loop_log_garbled.txt")
+    assert post.main(["loop", "--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("low, high", [(0.998, 1.001), (1.001, 0.998)])
+def test_supply_post_both_orders(tmp_path, capsys, low, high):
+    (tmp_path / "run.log").write_text("window_start_us = 10\nwindow_stop_us = 60\n")
+    for name, scale in (("1v08", low), ("1v20", 1.0), ("1v32", high)):
+        write_trace(tmp_path / f"ck_{name}.txt", *square(1e6 * scale, 70e-6))
+    post.supply(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["shift_pct"]) == pytest.approx(0.2, abs=2e-3)
+
+
+def test_ripple_post_fails_on_missing_run(tmp_path):
+    (tmp_path / "run.log").write_text("window_start_us = 10\nwindow_stop_us = 60\n")
+    write_trace(tmp_path / "ck_clean.txt", *square(1e6, 70e-6))
+    assert post.main(["ripple", "--folder", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("low, high, low_margin, high_margin", [(0.8, 1.25, 20.0, 25.0), (1.05, 0.95, -5.0, -5.0)])
+def test_vco_post_margins_and_signs(tmp_path, capsys, low, high, low_margin, high_margin):
+    (tmp_path / "run.log").write_text("window_start_us = 5\nwindow_stop_us = 45\n")
+    f0 = 236e3
+    frequency = np.logspace(4, 7, 61)
+    x = frequency / f0
+    np.savetxt(tmp_path / "bridge_phase.txt",
+               np.column_stack([frequency, np.degrees(-np.arctan2(x - 1 / x, 3.0))]))
+    for name, scale in (("low", low), ("high", high)):
+        write_trace(tmp_path / f"ck_{name}.txt", *square(4 * f0 * scale, 50e-6))
+    post.vco(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["low_margin_pct"]) == pytest.approx(low_margin, abs=0.05)
+    assert float(printed["high_margin_pct"]) == pytest.approx(high_margin, abs=0.05)
