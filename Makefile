@@ -6,7 +6,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl test pytest signoff loop pending clean
+.PHONY: all rtl osdi test pytest signoff loop loop-clamped pending clean
 
 all: rtl
 
@@ -36,6 +36,18 @@ pending:
 # Lock the loop at typical and print its frequency and count
 loop: rtl
 	signoff sim signoff/keet.toml loop --corner tt_1v20_27C
+
+# Build the kit's PSP103 and R3-CMC behind the Newton clamp
+KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+osdi: $(BUILD)/osdi/psp103_clamp.osdi $(BUILD)/osdi/r3_cmc_clamp.osdi
+
+$(BUILD)/osdi/%_clamp.osdi: tools/osdi_clamp.c
+	mkdir -p $(dir $@)
+	$(CC) -O2 -Wall -shared -fPIC -DORIGINAL='"$(KIT_OSDI)/$*.osdi"' $< -o $@ -ldl -lm
+
+# Lock the loop at typical outside signoff, with clamped Newton iterates
+loop-clamped: rtl osdi
+	$(PYTHON) tools/loop_clamped.py
 
 clean:
 	rm -rf $(BUILD)

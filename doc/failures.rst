@@ -13,11 +13,20 @@ The fix inverts the ratio: a 4 pF sample capacitor and a 1 pF vctrl capacitor, s
 Transient runs stopping with 'timestep too small'
 -------------------------------------------------
 
-The first closed-loop runs at tt_1v20_27C stopped after 3 to 150 us with 'Timestep too small', blaming a different node each time (vdd, ck, vctrl, nbias). Gear integration with reltol=1e-4, a smaller time step, and a stiffer supply each moved the stop but did not remove it. A 10 us open-loop case of the divider and current buffer stopped the same way and ran through once every node was given a shunt capacitance of 1 aF (cshunt=1e-18), so some node of the kit's compiled models has no capacitance of its own. The configuration sets cshunt=1e-18 for every simulation. 1 aF is far below any wire load in the schematics, so no figure moves by a visible amount.
+Closed-loop runs at tt_1v20_27C stop after 2 to 154 us with 'Timestep too small', where the bench needs 1.2 ms. The node that ngspice names changes with the netlist (vdd, ck, nbias, nres, the VCO's output buffer) and looks like the first node of the list rather than the cause. A deck of the bias, the VCO and the divider alone stops at 17.0 us every time, and the divider alone with a pulse clock stops within 150 us at reltol=1e-3.
 
-The same cases also ran through with a plain supply source instead of one with 1 Ohm in series. The benches now feed vdd straight from the source, and signals and clocks keep their source resistance.
+The following were tried on these decks, and each only moved the stop: gear and trapezoidal integration, maxord=1, reltol from 1e-3 down to 3e-5, trtol from 1 to 70, chgtol, abstol and vntol looser and tighter, itl4=50, gmin from 1e-12 to 1e-9, rshunt from 1e8 to 1e12 ohm, cshunt from 1 aF to 1 fF, pivtol and pivrel, KLU, a maximum step from 20 ns down to 2 ns, a supply with and without 1 ohm in series, plain capacitors instead of cap_cmim, plain resistors instead of rhigh in the bias, a C2MOS flip-flop instead of the transmission-gate one, and a freshly compiled PSP model. reltol=1e-5 ran the loop past 120 us, at about 5 s of CPU per simulated microsecond, which would make the loop deck take about 100 minutes.
+
+The cause was found by loading the kit's compiled models through a small pass-through library that checks every evaluation. PSP103, as compiled for OSDI, has no voltage limiting, so on a switching edge a Newton iterate can run away (divider clock gates at -4.4 V, then millions of volts), and PSP's internal values overflow to NaN. After a rejected step, ngspice 45 evaluates an OSDI device at the last failed iterate rather than at a prediction from the last accepted point, so every smaller step starts from the NaN and fails too, down to the minimum step. The node that ngspice names is simply the first node that its NaN check meets.
+
+The fix that works is to pull each iterate back into a window (-0.6 V to 1.9 V) before the model sees it. Accepted time points are unchanged by this, because a point is only accepted once the iterates stop moving, and the first 16 us of a clamped and an unclamped run give the same VCO period. tools/osdi_clamp.c builds such a library for PSP103 and R3-CMC, and `make loop-clamped` runs the loop bench at typical with it. Sign-off loads the kit's models itself, ahead of any library that a configuration adds, so the signoff runs cannot use the clamp. Their transient rows stay in the pending list with a 'tool:' reason, and `make loop-clamped` stands in at typical.
 
 Bridge simulated as one rhigh per segment
 -----------------------------------------
 
 The first keet_bridge built every segment from 10 to 14 series units of rhigh, 152 devices in all, ready for a common-centroid row. Each rhigh is a compiled three-terminal model, and a 30 us loop run took 67 s against 44 s with one device per segment. The schematic now has one rhigh per segment with the summed length, which keeps the resistance and the body capacitance. The layout will draw each segment as its units, and LVS merges series resistors. Whether one long device draws the same mismatch sigma as its units was not checked.
+
+Bridge zero-phase frequency 7.6 percent low
+-------------------------------------------
+
+With 135 kOhm of rhigh 2 um wide and 5 pF capacitors, the .ac zero-phase frequency of the bridge with its drive and buffer loads came out at 218.0 kHz at typical, 7.6 percent below 236 kHz. The design review had estimated 4 percent, but the kit's rhigh model also charges the head area and the perimeter. Narrower segments would cut the body capacitance but raise the mismatch, which needs at least 2 um. The capacitors were therefore made 4.59 pF (55.28 um square), which puts the typical f0 at 235.96 kHz, and R stays 135 kOhm.

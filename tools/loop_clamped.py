@@ -1,0 +1,59 @@
+"""Loop run at typical with clamped Newton iterates."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+CELLS = ["keet_bias", "keet_vco", "keet_div", "keet_drive", "keet_bridge", "keet_cb", "keet_ota"]
+HEADER = [
+    f".lib {KIT}/models/cornerMOSlv.lib mos_tt",
+    f".lib {KIT}/models/cornerRES.lib res_typ",
+    f".lib {KIT}/models/cornerCAP.lib cap_typ",
+    ".temp 27",
+    ".param vdd=1.2",
+    ".option method=gear reltol=1e-3",
+]
+
+
+def main():
+    folder = ROOT / "build" / "clamped" / "loop"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # load the kit's models, PSP103 and R3-CMC through the clamp
+    osdi = ROOT / "build" / "osdi"
+    (folder / ".spiceinit").write_text("\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        f"osdi {KIT}/osdi/mosvar.osdi",
+        f"osdi {osdi}/psp103_clamp.osdi",
+        f"osdi {KIT}/osdi/psp103_nqs.osdi",
+        f"osdi {osdi}/r3_cmc_clamp.osdi",
+        "",
+    ]))
+
+    # write the loop bench at typical with its cells
+    deck = (ROOT / "bench" / "loop.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
+    cells = [f".include {ROOT}/spice/{cell}.spice" for cell in CELLS]
+    (folder / "run.sp").write_text("\n".join(deck[:1] + HEADER + cells + deck[1:]) + "\n")
+
+    # simulate, then measure as the bench's post step does
+    environment = dict(os.environ, OSDI_CLAMP_LOW="-0.6", OSDI_CLAMP_HIGH="1.9", PDK="ihp-sg13g2")
+    print(f"loop_clamped: simulating in {folder}", flush=True)
+    with open(folder / "run.log", "w") as log:
+        simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT)
+    if simulation.returncode != 0:
+        print(f"loop_clamped: ngspice exited {simulation.returncode}, see {folder}/run.log")
+        return 1
+    for line in (folder / "run.log").read_text(errors="replace").splitlines():
+        if " = " in line and line.split(" = ")[0] in ("idd_ua", "vctrl_min_v", "vctrl_max_v", "count"):
+            print(line.strip())
+    return subprocess.run([sys.executable, "-m", "measure.post", "loop", "--folder", str(folder)],
+                          cwd=ROOT).returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main())
