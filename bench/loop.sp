@@ -34,14 +34,8 @@ xload vdd 0 drive_hi drive_lo op_hold on_hold keet_bridge_load
 
 .control
 set num_threads=1
-save v(ck) v(rtc) v(gate) i(vsup) v(vctrl)
+save v(ck) v(rtc) v(gate) i(vsup) v(vctrl) v(xdut.xota.out)
 + i(v.xload.vp1) i(v.xload.vp2) i(v.xload.vp3) i(v.xload.vn1) i(v.xload.vn2) i(v.xload.vn3)
-
-* bridge zero-phase frequency
-ac dec 100 100k 600k
-let ibridge = i(v.xload.vp1) + i(v.xload.vp2) + i(v.xload.vp3) - i(v.xload.vn1) - i(v.xload.vn2) - i(v.xload.vn3)
-let phase_deg = 180 / pi * cph(ibridge)
-wrdata bridge_phase.txt phase_deg
 
 * ramp, lock and one fast conversion
 tran 5n 1135u 0 20n
@@ -51,10 +45,21 @@ wrdata gate.txt v(gate)
 meas tran idd avg i(vsup) from=400u to=1100u
 meas tran vctrl_min min v(vctrl) from=400u to=1100u
 meas tran vctrl_max max v(vctrl) from=400u to=1100u
+meas tran ota_out_min min v(xdut.xota.out) from=400u to=1100u
+meas tran ota_out_max max v(xdut.xota.out) from=400u to=1100u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 echo "vctrl_min_v = $&vctrl_min"
 echo "vctrl_max_v = $&vctrl_max"
+echo "ota_out_min_v = $&ota_out_min"
+echo "ota_out_max_v = $&ota_out_max"
 echo "lock_start_us = 150"
+
+* bridge zero-phase frequency
+* The .ac comes after the transient, because d_cosim cannot start Icarus twice.
+ac dec 100 100k 600k
+let ibridge = i(v.xload.vp1) + i(v.xload.vp2) + i(v.xload.vp3) - i(v.xload.vn1) - i(v.xload.vn2) - i(v.xload.vn3)
+let phase_deg = 180 / pi * cph(ibridge)
+wrdata bridge_phase.txt phase_deg
 .endc
 .end

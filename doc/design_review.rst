@@ -45,8 +45,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R7
      - The VCO range rows were to be measured at the OTA output limits, but the integrator carries about 0.12 V of ripple, so a lock near a range end clips the OTA while the rows still pass.
      - gives false assurance
-     - The range rows are measured at vctrl = 0.3 V and vdd - 0.3 V, inside the OTA swing of 0.15 V to vdd - 0.15 V. The loop bench prints the control-voltage extremes.
-     - vco bench; loop bench (vctrl_min_v, vctrl_max_v)
+     - The range rows are measured at vctrl = 0.3 V and vdd - 0.3 V, inside the OTA swing of 0.15 V to vdd - 0.15 V. The loop bench prints the OTA output extremes.
+     - vco bench; loop bench (ota_out_min_v, ota_out_max_v)
    * - R8
      - A 1.2 ms loop deck takes about twice as long at the fast corner as at typical, and a 1.2 ms ripple deck would pass the 30-minute run limit.
      - misses the CI aim

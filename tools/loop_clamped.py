@@ -49,7 +49,7 @@ def main():
         print(f"loop_clamped: ngspice exited {simulation.returncode}, see {folder}/run.log")
         return 1
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        if " = " in line and line.split(" = ")[0] in ("idd_ua", "vctrl_min_v", "vctrl_max_v", "count"):
+        if " = " in line and line.split(" = ")[0] in ("idd_ua", "vctrl_min_v", "vctrl_max_v", "ota_out_min_v", "ota_out_max_v", "count"):
             print(line.strip())
     return subprocess.run([sys.executable, "-m", "measure.post", "loop", "--folder", str(folder)],
                           cwd=ROOT).returncode

@@ -22,11 +22,13 @@ RESULTS_TABLE
 
 ## Quick start
 
-You need the machine's tools on PATH: ngspice 45 with the kit's OSDI models, Icarus Verilog, GNU make, Python 3 with numpy, scipy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
+You need the machine's tools on PATH: ngspice 45 with the kit's OSDI models under PDK_ROOT, Icarus Verilog, a C compiler, GNU make, Python 3 with numpy, scipy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
 
-Run the loop at typical, which locks and makes one fast conversion, and prints the locked frequency (`f_lock_khz`) and the count (`count`):
+Run the loop at typical, which ramps the supply, locks and makes one fast conversion, and prints the locked frequency (`f_lock_khz`), the count (`count`) and its error against the VCO edges (`count_error_lsb`):
 
-    make loop
+    make loop-clamped
+
+This runs the loop bench outside signoff, with the kit's PSP103 and R3-CMC behind a Newton clamp (tools/osdi_clamp.c), because plain ngspice stops the loop with 'timestep too small'. It takes about an hour. `make loop` runs the same bench through `signoff sim`, which stops within microseconds for that reason.
 
 Run the measurement tests and the whole sign-off, and print the open items:
 
@@ -43,6 +45,7 @@ Run the measurement tests and the whole sign-off, and print the open items:
 | bench/ | the ngspice benches that signoff runs |
 | measure/ | the Python measurements that the benches call as their post step |
 | tests/ | pytest cases of the measurements, with their hand-written inputs in tests/cases/ |
+| tools/ | the Newton clamp for the kit's compiled models and the clamped loop run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review and the design failures |
 
