@@ -26,10 +26,11 @@ adac [d_gate d_done] [gate done] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
 
 * second bridge with its drive and buffer load, for f0
+* Its buffer outputs are held at the level that the common-mode loop sets in the loop.
 vdhi drive_hi 0 DC {vdd} AC 0.5
 vdlo drive_lo 0 DC 0 AC -0.5
-vop op_hold 0 0.6
-von on_hold 0 0.6
+vop op_hold 0 0.82
+von on_hold 0 0.82
 xload vdd 0 drive_hi drive_lo op_hold on_hold keet_bridge_load
 
 .control
@@ -38,7 +39,7 @@ save v(ck) v(rtc) v(gate) i(vsup) v(vctrl) v(xdut.xota.out)
 + i(v.xload.vp1) i(v.xload.vp2) i(v.xload.vp3) i(v.xload.vn1) i(v.xload.vn2) i(v.xload.vn3)
 
 * ramp, lock and one fast conversion
-tran 5n 1135u 0 20n
+tran 5n 1145u 0 20n
 wrdata ck.txt v(ck)
 wrdata rtc.txt v(rtc)
 wrdata gate.txt v(gate)

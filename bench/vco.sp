@@ -11,10 +11,11 @@ xdiv vdd 0 ck p0 p45 p90 p135 p180 p225 p270 p315 sample transfer keet_div
 cck_load ck 0 25f
 
 * bridge with its drive and buffer load, for f0
+* Its buffer outputs are held at the level that the common-mode loop sets in the loop.
 vdhi drive_hi 0 DC {vdd} AC 0.5
 vdlo drive_lo 0 DC 0 AC -0.5
-vop op_hold 0 0.6
-von on_hold 0 0.6
+vop op_hold 0 0.82
+von on_hold 0 0.82
 xload vdd 0 drive_hi drive_lo op_hold on_hold keet_bridge_load
 
 .control

@@ -30,3 +30,23 @@ Bridge zero-phase frequency 7.6 percent low
 -------------------------------------------
 
 With 135 kOhm of rhigh 2 um wide and 5 pF capacitors, the .ac zero-phase frequency of the bridge with its drive and buffer loads came out at 218.0 kHz at typical, 7.6 percent below 236 kHz. The design review had estimated 4 percent, but the kit's rhigh model also charges the head area and the perimeter. Narrower segments would cut the body capacitance but raise the mismatch, which needs at least 2 um. The capacitors were therefore made 4.59 pF (55.28 um square), which puts the typical f0 at 235.96 kHz, and R stays 135 kOhm.
+
+Loop not locking at typical
+---------------------------
+
+The one complete loop run so far (make loop-clamped at tt_1v20_27C, 1.135 ms) did not lock. After the ramp the VCO's drive-period average wandered between 356 and 653 kHz instead of settling near 943 kHz, the OTA output swung from -0.04 to 0.79 V, and the supply current was 69.2 uA. Early scratch runs of 70 to 150 us showed the same wandering, with the integrator output slewing at about 1 uA into Cint (ten times the detector's expected output), the commutator nodes op and on spiking at every switching edge, and the node on drifting down to 0.45 V while op stayed at 0.82 V, which rails the OTA. The common-mode loop of the current buffer, which alone sets the level of on, is the first suspect. The cause is not found yet and no fix is made.
+
+Co-simulator restarted by an analysis ahead of the transient
+------------------------------------------------------------
+
+The loop bench first ran its .ac of the bridge and then the transient. d_cosim starts Icarus for the first analysis and cannot start it again, so the controller came up with no ports in the transient ('mismatched XSPICE/co-simulator input counts: 5/0') and a test deck hung. The loop bench now runs the transient first and the .ac after it.
+
+Bridge f0 from .ac after the transient
+--------------------------------------
+
+In the clamped loop run, the .ac of the second bridge after the transient gave a zero-phase frequency of 122.7 kHz, while a separate .ac of the same keet_bridge_load at typical gives 241.4 kHz. The cause is not found yet. One possibility is that the operating point of the whole loop starts the second bias reference at its zero-current state.
+
+Loop bench ending before its gate closes
+----------------------------------------
+
+With the VCO at 450 kHz the gate opened at 158 us and had not closed when the run ended at 1135 us, because the 32nd RTC edge after it falls at 1130 us and the synchroniser adds two to three VCO periods. The loop bench now runs to 1145 us.
