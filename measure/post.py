@@ -75,41 +75,35 @@ def loop(folder):
     print(f"count_error_lsb = {figures.count_error(log['count'], edges, gate_open, gate_close):.0f}")
 
 
-def supply(folder):
-    """Spread of the locked frequency over the supply range, against 1.20 V."""
+def window_frequencies(folder, names):
+    """Mean frequency of each run's ck_NAME.txt over the window that the deck printed."""
     log = logged_values(folder / "run.log", ["window_start_us", "window_stop_us"])
     start, stop = log["window_start_us"] * 1e-6, log["window_stop_us"] * 1e-6
-    locked = {}
-    for name in ("1v08", "1v20", "1v32"):
+    frequency = {}
+    for name in names:
         time, clock = read_trace(folder / f"ck_{name}.txt", until=stop)
-        locked[name] = figures.mean_frequency(rising_edges(time, clock), start, stop)
-        print(f"f_{name}_khz = {locked[name] / 1e3:.4f}")
+        frequency[name] = figures.mean_frequency(rising_edges(time, clock), start, stop)
+        print(f"f_{name}_khz = {frequency[name] / 1e3:.4f}")
+    return frequency
+
+
+def supply(folder):
+    """Spread of the locked frequency over the supply range, against 1.20 V."""
+    locked = window_frequencies(folder, ("1v08", "1v20", "1v32"))
     shift = figures.worst_shift_pct([locked["1v08"], locked["1v32"]], locked["1v20"])
     print(f"shift_pct = {shift:.4f}")
 
 
 def ripple(folder):
     """Shift of the mean locked frequency under supply ripple, against a clean run."""
-    log = logged_values(folder / "run.log", ["window_start_us", "window_stop_us"])
-    start, stop = log["window_start_us"] * 1e-6, log["window_stop_us"] * 1e-6
-    locked = {}
-    for name in ("clean", "ripple"):
-        time, clock = read_trace(folder / f"ck_{name}.txt", until=stop)
-        locked[name] = figures.mean_frequency(rising_edges(time, clock), start, stop)
-        print(f"f_{name}_khz = {locked[name] / 1e3:.4f}")
+    locked = window_frequencies(folder, ("clean", "ripple"))
     print(f"shift_pct = {abs(figures.shift_pct(locked['ripple'], locked['clean'])):.4f}")
 
 
 def vco(folder):
     """VCO frequencies at the ends of the control range against four times the bridge f0."""
-    log = logged_values(folder / "run.log", ["window_start_us", "window_stop_us"])
-    start, stop = log["window_start_us"] * 1e-6, log["window_stop_us"] * 1e-6
     target = 4e3 * zero_phase_khz(folder / "bridge_phase.txt")
-    frequency = {}
-    for name in ("low", "high"):
-        time, clock = read_trace(folder / f"ck_{name}.txt", until=stop)
-        frequency[name] = figures.mean_frequency(rising_edges(time, clock), start, stop)
-        print(f"f_{name}_khz = {frequency[name] / 1e3:.4f}")
+    frequency = window_frequencies(folder, ("low", "high"))
     print(f"f0_khz = {target / 4e3:.4f}")
     print(f"low_margin_pct = {-figures.shift_pct(frequency['low'], target):.3f}")
     print(f"high_margin_pct = {figures.shift_pct(frequency['high'], target):.3f}")
