@@ -33,7 +33,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Lock the loop at typical and print its frequency and count
+# Run the loop bench at typical through signoff
 loop: rtl
 	signoff sim signoff/keet.toml loop --corner tt_1v20_27C
 
