@@ -18,7 +18,7 @@ This is a first cut. Every block exists as a hand-written transistor schematic, 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet). The block figures come from `signoff sim signoff/keet.toml BENCH --corner CORNER`, run once for each bench and corner on the day of the first cut, with the same decks that `signoff run` uses in CI. "tool" marks a run that ngspice stopped with 'timestep too small' (see Design failures in doc/failures.rst). The loop figures at typical come from one run of `make loop-clamped`, which runs the loop bench outside signoff with clamped Newton iterates, and stand in for the signoff rows until those can run. That run used the loop bench as it was before its end time was moved from 1135 us to 1145 us.
+Every figure below is from the schematic (no layout is drawn yet). The block figures come from `signoff sim signoff/keet.toml BENCH --corner CORNER`, run once for each bench and corner on the day of the first cut, with the same decks that `signoff run` uses in CI. The vco figures come from the last CI run, after the bench's buffer outputs were held at 0.82 V. "tool" marks a run that ngspice stopped with 'timestep too small' (see Design failures in doc/failures.rst). The loop figures at typical come from one run of `make loop-clamped`, which runs the loop bench outside signoff with clamped Newton iterates, and stand in for the signoff rows until those can run. That run used the loop bench as it was before its end time was moved from 1135 us to 1145 us.
 
 | row | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state |
 |---|---|---|---|---|---|
@@ -29,19 +29,19 @@ Every figure below is from the schematic (no layout is drawn yet). The block fig
 | supply sensitivity | at most 0.25 % | tool | tool | tool | pending |
 | ripple shift | at most 0.1 % | tool | tool | tool | pending |
 | lock-error sigma | at most 0.3 % | tool | | | pending |
-| VCO range, low margin | at least 10 % | tool at -35 C and 125 C | tool at -35 C, 36.4 % at 125 C | tool at -35 C and 125 C | pending |
-| VCO range, high margin | at least 10 % | tool at -35 C and 125 C | tool at -35 C, 36.1 % at 125 C | tool at -35 C and 125 C | pending |
+| VCO range, low margin | at least 10 % | tool at -35 C, 38.2 % at 125 C | tool at -35 C, 36.4 % at 125 C | tool at -35 C and 125 C | pending |
+| VCO range, high margin | at least 10 % | tool at -35 C, 53.0 % at 125 C | tool at -35 C, 36.1 % at 125 C | tool at -35 C and 125 C | pending |
 | integrator stability | at least 45 deg | 70.2 deg | 75.2 deg | 67.9 deg | met |
 | buffer stability | at least 45 deg | 56.5 deg | 57.9 deg | 58.3 deg | met |
 | bias start-up (1 us ramp, 1 ms ramp) | at most 10 us | 0.11 us, 0 us | 0.31 us, 0 us | 0.015 us, 0 us | met |
 | model agreement | at most 0.5 % | not built | not built | not built | pending |
 | logic bench, reset, flow | 0 failures, 0 unknowns, no violations, slack of 0 ns or more | not built | | | pending |
 
-Other figures of the same runs: the OTA's hold settles from 0.3 V to within 1 percent of vdd - 0.3 V in 10.5 us at typical and 14.8 us at the slow corner, and the current buffer's input resistance at 236 kHz is 536 ohm (outer slice) and 473 ohm (middle slice) at typical. At the fast corner the cb bench reports a negative input resistance (-279 ohm outer, -122 ohm middle), which is not understood yet. The bridge's .ac zero-phase frequency at typical is 235.96 kHz with ideal 0.4 V buffer inputs (the bridge's first-cut run) and 241.4 kHz with its real drive and current buffer (a separate .ac of keet_bridge_load), and 221.97 kHz at the slow corner and 125 C (vco bench).
+Other figures of the same runs: the OTA's hold settles from 0.3 V to within 1 percent of vdd - 0.3 V in 10.5 us at typical and 14.8 us at the slow corner, and the current buffer's input resistance at 236 kHz is 536 ohm (outer slice) and 473 ohm (middle slice) at typical. At the fast corner the cb bench reports a negative input resistance (-279 ohm outer, -122 ohm middle), which is not understood yet. The bridge's .ac zero-phase frequency at typical is 235.96 kHz with ideal 0.4 V buffer inputs (the bridge's first-cut run) and 241.4 kHz with its real drive and current buffer (a separate .ac of keet_bridge_load), and 221.98 kHz at the slow corner and 125 C and 303.48 kHz at typical and 125 C (vco bench, last CI run).
 
 The clamped loop run did not lock. Between 400 us and 1100 us the VCO's drive-period average wandered between 356 and 653 kHz (mean 450 kHz) instead of settling near 943 kHz, the OTA output swung from -0.04 to 0.79 V and vctrl from 0.003 to 0.55 V. The bridge f0 that the same run took from .ac after the transient read 122.7 kHz, against 241.4 kHz from a separate .ac of the same bridge with its drive and buffer load at typical, so that figure is not trusted yet. doc/failures.rst has both.
 
-Run times: in signoff the loop deck stops after 6 us of simulated time at the slow corner, and at typical and at the fast corner it had not finished after the bench's limit of 40 minutes. The other transient decks stop within 31 us, apart from the one vco run that finished. The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 2412 s, almost all of it the two loop runs waiting for their limit. `make loop-clamped` took 62 minutes for the 1.135 ms loop run at typical.
+Run times: in signoff the loop deck stops after 6 us of simulated time at the slow corner, and at typical and at the fast corner it had not finished after the bench's limit of 40 minutes. The other transient decks stop within 31 us, apart from the two vco runs that finished. The last whole CI run (`bash .ci/run` on a clean clone with an empty HOME, 8 cores) took 2413 s and ended SIGNOFF OPEN, almost all of it the two loop runs waiting for their limit. `make loop-clamped` took 62 minutes for the 1.135 ms loop run at typical.
 
 ## Quick start
 
