@@ -3,11 +3,11 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-CELLS = ["keet_bias", "keet_vco", "keet_div", "keet_drive", "keet_bridge", "keet_cb", "keet_ota"]
 HEADER = [
     f".lib {KIT}/models/cornerMOSlv.lib mos_tt",
     f".lib {KIT}/models/cornerRES.lib res_typ",
@@ -36,7 +36,8 @@ def main():
 
     # write the loop bench at typical with its cells
     deck = (ROOT / "bench" / "loop.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    cells = [f".include {ROOT}/spice/{cell}.spice" for cell in CELLS]
+    library = tomllib.loads((ROOT / "signoff" / "keet.toml").read_text())["library"]
+    cells = [f".include {ROOT}/{library['schematic'].format(cell=cell)}" for cell in library["cells"]]
     (folder / "run.sp").write_text("\n".join(deck[:1] + HEADER + cells + deck[1:]) + "\n")
 
     # simulate, then measure as the bench's post step does
