@@ -27,13 +27,13 @@ Xcmdiode cmout cmout vdd vdd sg13_lv_pmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2
 .ends keet_cb_common
 
 .subckt keet_cb_inverter vdd vss a y
-Xpull_up y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-Xpull_down y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xpull_up y a vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xpull_down y a vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends keet_cb_inverter
 
 .subckt keet_cb_gate vdd vss a b on off
-Xnswitch a on b vss sg13_lv_nmos w=0.5u l=0.13u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-Xpswitch a off b vdd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xnswitch a on b vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xpswitch a off b vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 .ends keet_cb_gate
 
 .subckt keet_cb_core vdd vss ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias op on cmout cmgate
