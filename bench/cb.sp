@@ -6,14 +6,22 @@ vss vss 0 0
 .include $ROOT/spice/keet_cb.spice
 xbias vdd vss nbias pbias nres keet_bias
 
-* bridge driven from its held drive, stimulus on the drive rails
-vdhi drive_hi 0 DC {vdd} AC 0
-vdlo drive_lo 0 DC 0 AC 0
+* bridge on its held drive as the source impedance of the inputs
+vdhi drive_hi 0 {vdd}
+vdlo drive_lo 0 0
 xdrive drive_hi drive_lo drive_hi drive_hi drive_hi drive_lo drive_lo drive_lo dp1 dp2 dp3 dn1 dn2 dn3 keet_drive
 xbridge dp1 dp2 dp3 dn1 dn2 dn3 sp1 sp2 sp3 in1 in2 in3 vss keet_bridge
 vsensep1 sp1 ip1 0
 vsensep2 sp2 ip2 0
 vsensep3 sp3 ip3 0
+
+* input probes on one outer and one middle slice
+* Each input is driven alone by a current. With the whole bridge driven, V(ip)/I also
+* carries the other five inputs' currents through op, on and the common-mode loop, and
+* read -227 ohm at typical and -267 ohm at the fast corner for a slice whose own input
+* impedance is positive.
+iinjectouter 0 ip1 dc 0 ac 0
+iinjectmiddle 0 ip2 dc 0 ac 0
 
 * clocks parked with pK high
 vclock45 p45 0 {vdd}
@@ -51,22 +59,25 @@ iprobemiddle 0 gatemiddle dc 0 ac 0
 set num_threads=1
 save v(ip1) v(ip2) v(cmgate) v(gateouter) v(gatemiddle) i(vsensep1) i(vsensep2) i(vprobecm) i(vprobeouter) i(vprobemiddle)
 
-* input resistance at 236 kHz
-alter vdhi acmag=0.5
-alter vdlo acmag=-0.5
+* input impedance at 236 kHz, outer slice
+alter iinjectouter acmag=1
 ac lin 1 236k 236k
-let zouter = v(ip1)/i(vsensep1)
-let zmiddle = v(ip2)/i(vsensep2)
+let zouter = v(ip1)/(1 + i(vsensep1))
 let rin = real(zouter)
 let lag = 1000*imag(zouter)/459e3
 echo "rin_ohm = $&rin"
+echo "lag_outer_mrad = $&lag"
+alter iinjectouter acmag=0
+
+* the same, middle slice
+alter iinjectmiddle acmag=1
+ac lin 1 236k 236k
+let zmiddle = v(ip2)/(1 + i(vsensep2))
 let rinm = real(zmiddle)
 let lagm = 1000*imag(zmiddle)/328e3
 echo "rin_middle_ohm = $&rinm"
-echo "lag_outer_mrad = $&lag"
 echo "lag_middle_mrad = $&lagm"
-alter vdhi acmag=0
-alter vdlo acmag=0
+alter iinjectmiddle acmag=0
 
 * voltage injection then current injection
 alter vprobecm acmag=1
@@ -81,10 +92,10 @@ alter iprobeouter acmag=1
 alter iprobemiddle acmag=1
 ac dec 20 1k 1g
 
-* combine the two runs
-let tcm = -1/(1-1/(2*(ac2.i(vprobecm)*v(cmgate)-ac2.v(cmgate)*i(vprobecm))+ac2.v(cmgate)+i(vprobecm)))
-let touter = -1/(1-1/(2*(ac2.i(vprobeouter)*v(gateouter)-ac2.v(gateouter)*i(vprobeouter))+ac2.v(gateouter)+i(vprobeouter)))
-let tmiddle = -1/(1-1/(2*(ac2.i(vprobemiddle)*v(gatemiddle)-ac2.v(gatemiddle)*i(vprobemiddle))+ac2.v(gatemiddle)+i(vprobemiddle)))
+* combine the two runs (plot ac3 is the voltage injection)
+let tcm = -1/(1-1/(2*(ac3.i(vprobecm)*v(cmgate)-ac3.v(cmgate)*i(vprobecm))+ac3.v(cmgate)+i(vprobecm)))
+let touter = -1/(1-1/(2*(ac3.i(vprobeouter)*v(gateouter)-ac3.v(gateouter)*i(vprobeouter))+ac3.v(gateouter)+i(vprobeouter)))
+let tmiddle = -1/(1-1/(2*(ac3.i(vprobemiddle)*v(gatemiddle)-ac3.v(gatemiddle)*i(vprobemiddle))+ac3.v(gatemiddle)+i(vprobemiddle)))
 let magcm = mag(tcm)
 let magouter = mag(touter)
 let magmiddle = mag(tmiddle)

@@ -25,18 +25,17 @@ aconv [d_start d_fine d_rst_n d_rtc d_ck] [d_gate d_done c19 c18 c17 c16 c15 c14
 adac [d_gate d_done] [gate done] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
 
-* second bridge with its drive and buffer load, for f0
-* Its buffer outputs are held at the level that the common-mode loop sets in the loop.
+* second bridge with its drive, buffer inputs held at the buffer's input level, for f0
 vdhi drive_hi 0 DC {vdd} AC 0.5
 vdlo drive_lo 0 DC 0 AC -0.5
-vop op_hold 0 0.82
-von on_hold 0 0.82
-xload vdd 0 drive_hi drive_lo op_hold on_hold keet_bridge_load
+vlevel level 0 0.31
+xreference 0 drive_hi drive_lo level keet_bridge_reference
 
 .control
 set num_threads=1
 save v(ck) v(rtc) v(gate) i(vsup) v(vctrl) v(xdut.xota.out)
-+ i(v.xload.vp1) i(v.xload.vp2) i(v.xload.vp3) i(v.xload.vn1) i(v.xload.vn2) i(v.xload.vn3)
++ i(v.xreference.vp1) i(v.xreference.vp2) i(v.xreference.vp3)
++ i(v.xreference.vn1) i(v.xreference.vn2) i(v.xreference.vn3)
 
 * ramp, lock and one fast conversion
 tran 5n 1145u 0 20n
@@ -59,7 +58,8 @@ echo "lock_start_us = 150"
 * bridge zero-phase frequency
 * The .ac comes after the transient, because d_cosim cannot start Icarus twice.
 ac dec 100 100k 600k
-let ibridge = i(v.xload.vp1) + i(v.xload.vp2) + i(v.xload.vp3) - i(v.xload.vn1) - i(v.xload.vn2) - i(v.xload.vn3)
+let ibridge = i(v.xreference.vp1) + i(v.xreference.vp2) + i(v.xreference.vp3)
++ - i(v.xreference.vn1) - i(v.xreference.vn2) - i(v.xreference.vn3)
 let phase_deg = 180 / pi * cph(ibridge)
 wrdata bridge_phase.txt phase_deg
 .endc

@@ -10,21 +10,21 @@ xvco vdd 0 vctrl nbias nres ck keet_vco
 xdiv vdd 0 ck p0 p45 p90 p135 p180 p225 p270 p315 sample transfer keet_div
 cck_load ck 0 25f
 
-* bridge with its drive and buffer load, for f0
-* Its buffer outputs are held at the level that the common-mode loop sets in the loop.
+* bridge with its drive, buffer inputs held at the buffer's input level, for f0
 vdhi drive_hi 0 DC {vdd} AC 0.5
 vdlo drive_lo 0 DC 0 AC -0.5
-vop op_hold 0 0.82
-von on_hold 0 0.82
-xload vdd 0 drive_hi drive_lo op_hold on_hold keet_bridge_load
+vlevel level 0 0.31
+xreference 0 drive_hi drive_lo level keet_bridge_reference
 
 .control
 set num_threads=1
-save v(ck) i(v.xload.vp1) i(v.xload.vp2) i(v.xload.vp3) i(v.xload.vn1) i(v.xload.vn2) i(v.xload.vn3)
+save v(ck) i(v.xreference.vp1) i(v.xreference.vp2) i(v.xreference.vp3)
++ i(v.xreference.vn1) i(v.xreference.vn2) i(v.xreference.vn3)
 
 * bridge zero-phase frequency
 ac dec 100 100k 600k
-let ibridge = i(v.xload.vp1) + i(v.xload.vp2) + i(v.xload.vp3) - i(v.xload.vn1) - i(v.xload.vn2) - i(v.xload.vn3)
+let ibridge = i(v.xreference.vp1) + i(v.xreference.vp2) + i(v.xreference.vp3)
++ - i(v.xreference.vn1) - i(v.xreference.vn2) - i(v.xreference.vn3)
 let phase_deg = 180 / pi * cph(ibridge)
 wrdata bridge_phase.txt phase_deg
 

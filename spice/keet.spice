@@ -41,23 +41,33 @@ cw_pbias pbias vdd 20f
 cw_nres nres vss 10f
 .ends keet
 
-* Bridge with its drive and buffer load, for .ac of the zero-phase frequency. The
-* drive rails carry the stimulus (dp held high on drive_hi, dn held low on drive_lo),
-* so the drive inverters' own output resistance stays in series with the segments.
-.subckt keet_bridge_load vdd vss drive_hi drive_lo op on
-xbias vdd vss nbias pbias nres keet_bias
+* Bridge with its drive alone, the reference for f0 and lock error. The drive rails carry
+* the stimulus (dp held high on drive_hi, dn held low on drive_lo), so the drive
+* inverters' output resistance stays in series with the segments. Every buffer input is
+* held at level through its own probe, and nothing of the buffer or the bias is loaded.
+.subckt keet_bridge_reference vss drive_hi drive_lo level
 xdrive drive_hi drive_lo drive_hi drive_hi drive_hi drive_lo drive_lo drive_lo dp1 dp2 dp3 dn1 dn2 dn3 keet_drive
-xbridge dp1 dp2 dp3 dn1 dn2 dn3 jp1 jp2 jp3 jn1 jn2 jn3 vss keet_bridge
+xbridge dp1 dp2 dp3 dn1 dn2 dn3 ip1 ip2 ip3 in1 in2 in3 vss keet_bridge
+
+* estimated wire loads as in keet
+cw_dp1 dp1 vss 5f
+cw_dp2 dp2 vss 5f
+cw_dp3 dp3 vss 5f
+cw_dn1 dn1 vss 5f
+cw_dn2 dn2 vss 5f
+cw_dn3 dn3 vss 5f
+cw_ip1 ip1 vss 5f
+cw_ip2 ip2 vss 5f
+cw_ip3 ip3 vss 5f
+cw_in1 in1 vss 5f
+cw_in2 in2 vss 5f
+cw_in3 in3 vss 5f
 
 * output current probes
-vp1 jp1 ip1 0
-vp2 jp2 ip2 0
-vp3 jp3 ip3 0
-vn1 jn1 in1 0
-vn2 jn2 in2 0
-vn3 jn3 in3 0
-
-xcb vdd vss ip1 ip2 ip3 in1 in2 in3 vdd vdd vdd vss vss vss nbias pbias op on keet_cb
-cw_op op vss 10f
-cw_on on vss 10f
-.ends keet_bridge_load
+vp1 ip1 level 0
+vp2 ip2 level 0
+vp3 ip3 level 0
+vn1 in1 level 0
+vn2 in2 level 0
+vn3 in3 level 0
+.ends keet_bridge_reference

@@ -2,12 +2,13 @@
 
 .subckt keet_bridge dp1 dp2 dp3 dn1 dn2 dn3 ip1 ip2 ip3 in1 in2 in3 vss
 
-* segment sizes
-* A unit is 2 um x 46.17 um of rhigh, 32.79 kOhm. Outer segments are 14 units (459 kOhm)
+* size the segments
+* A unit is 0.9 um x 19.76 um of rhigh, 32.79 kOhm. Outer segments are 14 units (459 kOhm)
 * and middle ones 10 (328 kOhm), so the conductances are 5:7:5 and the parallel value is
-* 135 kOhm. Each segment is one device here and its units in the layout.
-.param unit_width=2u
-.param unit_length=46.17u
+* 135 kOhm with the two heads of each device. Each segment is one device here and its
+* units in the layout.
+.param unit_width=0.9u
+.param unit_length=19.76u
 .param outer_length={14 * unit_length}
 .param middle_length={10 * unit_length}
 
@@ -15,10 +16,9 @@
 * 5:7:5 weighting (1.016 gives 1.6 percent less conductance on ip1 and in1).
 .param first_detector_length={outer_length}
 
-* The capacitors are 4.59 pF, not 5 pF, because rhigh's body capacitance lowers
-* the zero-phase frequency by 7.6 percent at 2 um width. This keeps R at 135 kOhm
-* and the typical .ac f0 with drive and buffer loads at 236 kHz.
-.param cap_side=55.28u
+* The capacitors are 5 pF with the kit's sidewall term (57.68 um gives 4.9997 pF). The
+* segment width keeps rhigh's body capacitance small enough for the typical centre.
+.param cap_side=57.68u
 
 * positive drive segments
 xpositive_drive1 dp1 positive_top vss rhigh w={unit_width} l={outer_length}
