@@ -29,7 +29,19 @@ The first keet_bridge built every segment from 10 to 14 series units of rhigh, 1
 Bridge zero-phase frequency 7.6 percent low
 -------------------------------------------
 
-With 135 kOhm of rhigh 2 um wide and 5 pF capacitors, the .ac zero-phase frequency of the bridge with its drive and buffer loads came out at 218.0 kHz at typical, 7.6 percent below 236 kHz. The design review had estimated 4 percent, but the kit's rhigh model also charges the head area and the perimeter. Narrower segments would cut the body capacitance but raise the mismatch, which needs at least 2 um. The capacitors were therefore made 4.59 pF (55.28 um square), which puts the typical f0 at 235.96 kHz, and R stays 135 kOhm.
+With 135 kOhm of rhigh 2 um wide and 5 pF capacitors, the .ac zero-phase frequency of the bridge with its drive and buffer loads came out at 218.0 kHz at typical, 7.6 percent below 236 kHz. The design review had estimated 4 percent, but the kit's rhigh model also charges the head area and the perimeter. The first cut made the capacitors 4.59 pF to pull the centre back, which departs from the 5 pF of the specification.
+
+The fix keeps 5 pF (57.68 um square, 4.9997 pF with the kit's sidewall term) and narrows every segment to 0.9 um (units of 0.9 um by 19.76 um, 32.79 kOhm). A width sweep of the bridge with its drive alone at typical gave 232.28 kHz at 0.9 um, 231.62 kHz at 1.0 um, 229.32 kHz at 1.3 um and 222.41 kHz at 2 um, so the 2 percent window ends near 1.05 um. 0.9 um leaves room for the harmonic trim (0.23 percent) and for the wiring of the drawn bridge. The mismatch cost was recomputed from the kit's mismatch libraries: 0.107 percent of f0 sigma by hand and 0.095 percent over 30 seeds of .ac at 0.9 um, against 0.046 and 0.042 percent at 2 um. The bridge_centre row of the project's configuration holds the typical centre (bench bridge).
+
+Lock error measured against a loaded bridge
+-------------------------------------------
+
+The loop and vco benches took f0 from a second bridge loaded by the current buffer and a second bias (241.4 kHz at typical), so the buffer's own phase error was hidden from the lock-error rows, and the second bias could start at its zero-current state in an .ac after the transient (122.7 kHz in one run). f0 now comes from keet_bridge_reference, the bridge with its drive inverters and every buffer input held at the buffer's input level (0.31 V) by a source. It has no bias and no buffer. The .ac result does not depend on the held level, because the series capacitor blocks DC (0 to 0.6 V gave the same 232.277 kHz at typical).
+
+Negative input resistance of the current buffer at ff
+-----------------------------------------------------
+
+The cb bench read -279 ohm (outer slice) and -122 ohm (middle) at ff. The booster loops do not peak (56.6 to 58.3 degrees of phase margin, crossover 54 to 71 MHz, a loop gain of 37.7 at 236 kHz). The probe was wrong: it drove the whole bridge and divided V(ip1) by the current of one segment, so the other five inputs' currents came back through the shared commutator nodes and the common-mode loop, and the bench's open integrator let op drift away from a virtual ground. The bench now drives one input at a time with an AC current and leaves the bridge quiet as the source impedance. It reads 244 ohm on both slices at tt, 202 ohm at ff and 376 ohm at ss, against 311 ohm for a lone slice with an ideal drain and a hand figure of about 300 ohm.
 
 Loop not locking at typical
 ---------------------------
