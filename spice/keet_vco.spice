@@ -68,7 +68,11 @@ xstage8_c ring8 vss cap_cmim w=11u l=11u
 * The first inverter is long to limit its crowbar current on the slow ring edges.
 xbuffer1_p shaped ring8 vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
 xbuffer1_n shaped ring8 vss vss sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
-xbuffer2_p ck shaped vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xbuffer2_n ck shaped vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* ck driver with slow edges
+* Keep this driver long, so ck edges take 4 to 18 ns. A 2 ns edge switched the whole divider inside one
+* time step, and the kit's PSP103 (no Newton limiting) then diverged to NaN on the retried step.
+xbuffer2_p ck shaped vdd vdd sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xbuffer2_n ck shaped vss vss sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
 .ends keet_vco

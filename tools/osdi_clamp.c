@@ -17,6 +17,12 @@
  * OSDI_CLAMP_LOW to OSDI_CLAMP_HIGH before the model sees it. A time point is
  * only accepted once the iterates stop moving, so every accepted point lies
  * inside the window and the answer is the model's own.
+ *
+ * Set OSDI_CLAMP_LOG to a path stem to log each clamp to STEM.MODEL (time,
+ * instance, terminal, matrix row, iterate, value given, eval flags), up to
+ * OSDI_CLAMP_LOG_LIMIT lines (300) from time OSDI_CLAMP_LOG_FROM (0) on, and
+ * each instance's clamp count at exit. OSDI_CLAMP_WATCH=1 logs the iterates
+ * outside the window without pulling them back, so the run stays the kit's.
  */
 
 #ifndef ORIGINAL
@@ -86,6 +92,49 @@ static Descriptor *descriptor;
 static double clamp_low = -INFINITY, clamp_high = INFINITY;
 static long evaluations, clamps;
 
+/* ngspice's handle to eval, which names the instance */
+typedef struct {
+  uint32_t kind;
+  char *name;
+} Handle;
+
+typedef struct {
+  const char *name;
+  long clamps;
+  double first_time;
+} Tally;
+
+#define TALLY_SIZE 4096
+static FILE *log_file;
+static long log_limit = 300, logged;
+static double log_from;
+static bool watch_only;
+static Tally tallies[TALLY_SIZE];
+static int tally_count;
+
+static void tally(const char *name, double time) {
+  for (int i = 0; i < tally_count; i++) {
+    if (tallies[i].name == name) {
+      tallies[i].clamps++;
+      return;
+    }
+  }
+  if (tally_count < TALLY_SIZE) tallies[tally_count++] = (Tally){name, 1, time};
+}
+
+/* one line a clamp: time, instance, terminal, matrix row, iterate, value given */
+static void log_clamp(void *handle, uint32_t node, uint32_t row, double time, double iterate, double value,
+                      uint32_t flags) {
+  const char *name = handle ? ((Handle *)handle)->name : "?";
+
+  tally(name, time);
+  if (!log_file || time < log_from || logged >= log_limit) return;
+  logged++;
+  fprintf(log_file, "%.6e %s %s %u %.6e %.6e 0x%x\n", time, name, descriptor->nodes[node].name, row, iterate, value,
+          flags);
+  fflush(log_file);
+}
+
 static uint32_t clamped_eval(void *handle, void *inst, void *model, SimInfo *info) {
   uint32_t *map = (uint32_t *)((char *)inst + descriptor->node_mapping_offset);
 
@@ -96,16 +145,19 @@ static uint32_t clamped_eval(void *handle, void *inst, void *model, SimInfo *inf
   for (uint32_t i = 0; i < descriptor->num_nodes; i++) {
     if (descriptor->nodes[i].is_flow || map[i] == 0) continue;
     double *voltage = &info->prev_solve[map[i]];
-    if (isnan(*voltage)) {
-      *voltage = 0.0;
-      clamps++;
-    } else if (*voltage < clamp_low) {
-      *voltage = clamp_low;
-      clamps++;
-    } else if (*voltage > clamp_high) {
-      *voltage = clamp_high;
-      clamps++;
+    double iterate = *voltage, value;
+    if (isnan(iterate)) {
+      value = 0.0;
+    } else if (iterate < clamp_low) {
+      value = clamp_low;
+    } else if (iterate > clamp_high) {
+      value = clamp_high;
+    } else {
+      continue;
     }
+    clamps++;
+    if (!watch_only) *voltage = value;
+    log_clamp(handle, i, map[i], info->abstime, iterate, *voltage, info->flags);
   }
   return original_eval(handle, inst, model, info);
 }
@@ -135,6 +187,25 @@ __attribute__((constructor)) static void load_original(void) {
   clamp_low = atof(low);
   clamp_high = atof(high);
 
+  watch_only = getenv("OSDI_CLAMP_WATCH") && atoi(getenv("OSDI_CLAMP_WATCH"));
+
+  /* open the clamp log */
+  /* name the log after the model, so the two libraries keep their own */
+  const char *log_stem = getenv("OSDI_CLAMP_LOG");
+  if (log_stem) {
+    char log_path[4096];
+    const char *model = strrchr(ORIGINAL, '/') ? strrchr(ORIGINAL, '/') + 1 : ORIGINAL;
+    snprintf(log_path, sizeof log_path, "%s.%.*s", log_stem, (int)strcspn(model, "."), model);
+    log_file = fopen(log_path, "w");
+    if (!log_file) {
+      fprintf(stderr, "osdi_clamp: cannot write %s\n", log_path);
+      exit(1);
+    }
+    if (getenv("OSDI_CLAMP_LOG_LIMIT")) log_limit = atol(getenv("OSDI_CLAMP_LOG_LIMIT"));
+    if (getenv("OSDI_CLAMP_LOG_FROM")) log_from = atof(getenv("OSDI_CLAMP_LOG_FROM"));
+    fprintf(log_file, "# time instance terminal row iterate value flags\n");
+  }
+
   /* copy the tables that ngspice reads */
   OSDI_VERSION_MAJOR = *(uint32_t *)symbol(library, "OSDI_VERSION_MAJOR");
   OSDI_VERSION_MINOR = *(uint32_t *)symbol(library, "OSDI_VERSION_MINOR");
@@ -163,6 +234,19 @@ __attribute__((constructor)) static void load_original(void) {
   descriptor->eval = clamped_eval;
 }
 
+static int by_clamps(const void *a, const void *b) {
+  long difference = ((const Tally *)b)->clamps - ((const Tally *)a)->clamps;
+  return (difference > 0) - (difference < 0);
+}
+
 __attribute__((destructor)) static void report(void) {
   fprintf(stderr, "osdi_clamp: %s, %ld evaluations, %ld clamped node voltages\n", ORIGINAL, evaluations, clamps);
+  if (!log_file) return;
+
+  /* list the instances by clamp count */
+  qsort(tallies, tally_count, sizeof *tallies, by_clamps);
+  for (int i = 0; i < tally_count && i < 400; i++)
+    fprintf(log_file, "# total %s %ld clamps, first at %.6e\n", tallies[i].name, tallies[i].clamps,
+            tallies[i].first_time);
+  fclose(log_file);
 }
