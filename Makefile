@@ -45,9 +45,10 @@ $(BUILD)/osdi/%_clamp.osdi: tools/osdi_clamp.c
 	mkdir -p $(dir $@)
 	$(CC) -O2 -Wall -shared -fPIC -DORIGINAL='"$(KIT_OSDI)/$*.osdi"' $< -o $@ -ldl -lm
 
-# Lock the loop at typical outside signoff, with clamped Newton iterates
+# Run the loop bench at one corner outside signoff, with clamped Newton iterates
+CORNER ?= tt_1v20_27C
 loop-clamped: rtl osdi
-	$(PYTHON) tools/loop_clamped.py
+	$(PYTHON) tools/loop_clamped.py $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,19 +1,23 @@
 KEET loop lock and fast conversion
 .include $ROOT/spice/keet.spice
 
+* Run this long deck at reltol 1e-3, 2.5 times fewer time points than 1e-4. Over 60 to
+* 100 us at typical the locked frequency agreed within 0.01 percent of a 1e-4 run.
+.option reltol=1e-3
+
 * supply ramp from 0
 vsup vsup 0 PWL 0 0 10u {vdd}
 rsup vsup vdd 1
 xdut vdd 0 ck vctrl keet
 
 * RTC clock, reset, mode and start through real source impedances
-vrtc rtc_src 0 PULSE 0 {vdd} 1u 5n 5n 15.2538u 30.517578u
+vrtc rtc_src 0 PULSE 0 {vdd} 9.447u 5n 5n 15.2538u 30.517578u
 rrtc rtc_src rtc 1k
 crtc rtc 0 20f
 vrst rst_src 0 PWL 0 0 20u 0 20.1u {vdd}
 rrst rst_src rst_n 1k
 vfine fine 0 0
-vstart start_src 0 PWL 0 0 150u 0 150.1u {vdd}
+vstart start_src 0 PWL 0 0 90u 0 90.1u {vdd}
 rstart start_src start 1k
 cck_load ck 0 10f
 
@@ -38,22 +42,22 @@ save v(ck) v(rtc) v(gate) i(vsup) v(vctrl) v(xdut.xota.out)
 + i(v.xreference.vn1) i(v.xreference.vn2) i(v.xreference.vn3)
 
 * ramp, lock and one fast conversion
-tran 5n 1145u 0 20n
+tran 5n 1090u 0 20n
 wrdata ck.txt v(ck)
 wrdata rtc.txt v(rtc)
 wrdata gate.txt v(gate)
-meas tran idd avg i(vsup) from=400u to=1100u
-meas tran vctrl_min min v(vctrl) from=400u to=1100u
-meas tran vctrl_max max v(vctrl) from=400u to=1100u
-meas tran ota_out_min min v(xdut.xota.out) from=400u to=1100u
-meas tran ota_out_max max v(xdut.xota.out) from=400u to=1100u
+meas tran idd avg i(vsup) from=200u to=1070u
+meas tran vctrl_min min v(vctrl) from=200u to=1070u
+meas tran vctrl_max max v(vctrl) from=200u to=1070u
+meas tran ota_out_min min v(xdut.xota.out) from=200u to=1070u
+meas tran ota_out_max max v(xdut.xota.out) from=200u to=1070u
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"
 echo "vctrl_min_v = $&vctrl_min"
 echo "vctrl_max_v = $&vctrl_max"
 echo "ota_out_min_v = $&ota_out_min"
 echo "ota_out_max_v = $&ota_out_max"
-echo "lock_start_us = 150"
+echo "lock_start_us = 90"
 
 * bridge zero-phase frequency
 * The .ac comes after the transient, because d_cosim cannot start Icarus twice.

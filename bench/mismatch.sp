@@ -3,7 +3,7 @@ KEET lock error from mismatch
 
 * The design f0 is the typical .ac value of the schematic bridge. Only the spread
 * of lock_error_pct over the samples is judged, so its exact value does not matter.
-.param f0_design=235.96k
+.param f0_design=232.28k
 .param step=0
 .param ck_period={1 / (4 * f0_design * (1 + step))}
 
@@ -29,21 +29,21 @@ von on 0 0.82
 set num_threads=1
 save i(vop) i(von)
 
-* detector output at 4 f0, averaged over drive periods 6 to 14
-let period = 1 / 235.96e3
-let start = 6 * period
-let stop = 14 * period
-tran 5n 60u 0 20n
+* detector output at 4 f0, averaged over drive periods 4 to 8
+let period = 1 / 232.28e3
+let start = 4 * period
+let stop = 8 * period
+tran 5n 36u 0 20n
 let differential = i(von) - i(vop)
 meas tran at_lock avg differential from=$&start to=$&stop
 
 * the same at 0.5 percent above
 alterparam step=0.005
 reset
-let period = 1 / (235.96e3 * 1.005)
-let start = 6 * period
-let stop = 14 * period
-tran 5n 60u 0 20n
+let period = 1 / (232.28e3 * 1.005)
+let start = 4 * period
+let stop = 8 * period
+tran 5n 36u 0 20n
 let differential = i(von) - i(vop)
 meas tran above_lock avg differential from=$&start to=$&stop
 

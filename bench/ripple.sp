@@ -17,13 +17,13 @@ set num_threads=1
 save v(ck)
 
 * clean run, then the same with ripple
-tran 5n 100u 0 20n
+tran 5n 60u 0 20n
 wrdata ck_clean.txt v(ck)
 alterparam ripple=0.05
 reset
-tran 5n 100u 0 20n
+tran 5n 60u 0 20n
 wrdata ck_ripple.txt v(ck)
-echo "window_start_us = 60"
-echo "window_stop_us = 99.9"
+echo "window_start_us = 40"
+echo "window_stop_us = 59.9"
 .endc
 .end

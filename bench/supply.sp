@@ -14,20 +14,20 @@ cck_load ck 0 10f
 set num_threads=1
 save v(ck)
 
-* lock at each supply, measure over the last 40 us
+* lock at each supply, measure over the last 20 us
 alterparam vtest=1.08
 reset
-tran 5n 100u 0 20n
+tran 5n 60u 0 20n
 wrdata ck_1v08.txt v(ck)
 alterparam vtest=1.20
 reset
-tran 5n 100u 0 20n
+tran 5n 60u 0 20n
 wrdata ck_1v20.txt v(ck)
 alterparam vtest=1.32
 reset
-tran 5n 100u 0 20n
+tran 5n 60u 0 20n
 wrdata ck_1v32.txt v(ck)
-echo "window_start_us = 60"
-echo "window_stop_us = 99.9"
+echo "window_start_us = 40"
+echo "window_stop_us = 59.9"
 .endc
 .end

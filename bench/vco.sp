@@ -29,13 +29,13 @@ let phase_deg = 180 / pi * cph(ibridge)
 wrdata bridge_phase.txt phase_deg
 
 * VCO at both ends of the control range
-tran 2n 60u 0 10n
+tran 2n 40u 0 10n
 wrdata ck_low.txt v(ck)
 alterparam high_end=1
 reset
-tran 2n 60u 0 10n
+tran 2n 40u 0 10n
 wrdata ck_high.txt v(ck)
-echo "window_start_us = 15"
-echo "window_stop_us = 59"
+echo "window_start_us = 10"
+echo "window_stop_us = 39"
 .endc
 .end

@@ -62,3 +62,68 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - costs margin
      - Area budget 0.07 mm2.
      - layout area figure once drawn (not drawn yet)
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found two more cases. Nothing was simulated for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The handshake between the controller and its user is undefined, and only rtc is synchronised. With the VCO at 600 kHz, a 1 us start pulse from a host on another clock can be missed, a host that holds start and polls done reads the old count, a one-clock done pulse is missed by a host sampling on the RTC, and a change of fine during a gate leaves the gate length undefined.
+     - breaks the function for a real host
+     - Four-phase handshake: start stays high until done rises, done and count hold until start falls, and a new start waits for done low. start is synchronised, and fine is latched when start is accepted.
+     - logic bench with a host clock unrelated to the VCO (not built yet, listed in the pending list)
+   * - S2
+     - The rule that rhigh be at least 2 um wide for matching contradicts the rule that the typical centre stay within 2 percent of 236 kHz. At 2 um the bridge centres near 222 kHz with 5 pF, and every row passes because lock error and VCO range are measured against the bridge's own .ac.
+     - costs the centre, hidden by the other rows
+     - One segment width of 0.9 um, with the mismatch recomputed (0.107 percent of f0 sigma by hand, 0.095 percent over 30 seeds of .ac, against 0.11 percent in the budget).
+     - bridge_centre row (bench bridge, typical, before layout and after extraction)
+
+Review of the first cut
+-----------------------
+
+The first cut was read cell by cell, and the cases below were run on it with the kit's models as signoff loads them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - keet_div alone with a 943 kHz pulse clock stops with 'timestep too small' at 183 us with 0.13 um devices, and runs 400 us at every corner with 0.5 um devices. The vco bench still stops at ss and at tt 125 C with 0.5 um devices.
+     - blocks every transient row
+     - No minimum-length device in the IP. The clamp, used as a diagnostic, showed that a 2 ns ck edge switched the whole divider inside one time step, so the VCO's ck driver is now 4 um long (edges of 4 to 18 ns). The long decks run at reltol 1e-3.
+     - every transient bench at every corner in CI
+   * - C2
+     - The clamped loop at tt wandered between 356 and 653 kHz with about 1 uA into Cint and the OTA at a rail, which fits a gain per drive period far above 2 or a wrong sign.
+     - breaks the loop
+     - Detector gain and sign and VCO gain measured open-loop. At tt Kd is +1.10 uA and the gain per drive period 0.63. With the 0.5 um devices the loop locks.
+     - detector_sign and loop_gain rows (bench loopgain) at every corner; loop bench
+   * - C3
+     - The lock-error reference was the bridge loaded by the real drive and buffer (241.4 kHz), which hides the buffer's own phase error.
+     - false assurance
+     - f0 from keet_bridge_reference, the bridge with its drive and every buffer input held by a source.
+     - loop, vco and loopgain benches; bridge_centre row
+   * - C4
+     - The bridge capacitors were 4.59 pF where 5 pF is specified, to offset rhigh's body capacitance at 2 um.
+     - departs from the specification
+     - 5 pF and 0.9 um segments, centre 232.28 kHz (-1.58 percent) at typical.
+     - bridge_centre row
+   * - C5
+     - The cb bench read a negative input resistance at ff (-279 and -122 ohm).
+     - unexplained figure
+     - The probe was wrong (it drove the whole bridge, so the other inputs' currents came back through op, on and the common-mode loop). Each input is now driven alone, and reads 202 to 376 ohm at every corner.
+     - cb bench (rin_ohm, rin_middle_ohm)

@@ -19,7 +19,19 @@ The following were tried on these decks, and each only moved the stop: gear and 
 
 The cause was found by loading the kit's compiled models through a small pass-through library that checks every evaluation. PSP103, as compiled for OSDI, has no voltage limiting, so on a switching edge a Newton iterate can run away (divider clock gates at -4.4 V, then millions of volts), and PSP's internal values overflow to NaN. After a rejected step, ngspice 45 evaluates an OSDI device at the last failed iterate rather than at a prediction from the last accepted point, so every smaller step starts from the NaN and fails too, down to the minimum step. The node that ngspice names is simply the first node that its NaN check meets.
 
-The fix that works is to pull each iterate back into a window (-0.6 V to 1.9 V) before the model sees it. Accepted time points are unchanged by this, because a point is only accepted once the iterates stop moving, and the first 16 us of a clamped and an unclamped run give the same VCO period. tools/osdi_clamp.c builds such a library for PSP103 and R3-CMC, and `make loop-clamped` runs the loop bench at typical with it. Sign-off loads the kit's models itself, ahead of any library that a configuration adds, so the signoff runs cannot use the clamp. Their transient rows stay in the pending list with a 'tool:' reason, and `make loop-clamped` stands in at typical.
+A pass-through library that pulls each iterate back into a window (-0.6 V to 1.9 V) before the model sees it removes the stops, and accepted time points are unchanged by it (tools/osdi_clamp.c). Sign-off loads the kit's models itself, ahead of any library that a configuration adds, so the clamp cannot act inside a signoff run. It now serves as a diagnostic only, and logs the time, instance, terminal and iterate of every pull.
+
+The repair was made in the circuit, in two steps.
+
+1. Every 0.13 um device was lengthened to 0.5 um, and the drive was re-sized to the same W/L (fingers of 2.3 um and 4.6 um). A 1 MHz loop needs no 30 ps edges. keet_div alone with a pulse clock then ran 400 us at every corner, and bias with VCO ran 60 us at tt -35 C, ss -35 C and tt 125 C. The vco bench (bias, VCO and divider) still stopped, at tt 125 C after 7.43 us and at ss -35 C after 56.4 us, and the whole loop at reltol 1e-3 stopped within 7 to 36 us.
+2. The clamp, run in watch mode (logging without pulling back) on those two vco runs, showed where they start. No bias or VCO-core node left the window before the stop. In the first attempt of the failing step, the divider's internal clock went to 2.7 V, and on the retried step clock and clock_bar went to -74 and -84 V and ck to +175 V, then NaN. ngspice named xvco.pstarve and xbias.mirror only because its NaN check met them first. The ring's slow stage edge, amplified by the two output inverters, gave ck a 2 ns edge that arrived inside a 3 to 10 ns step chosen by the ring nodes, so all 96 divider devices switched in one Newton solve. The divider alone survives because its pulse clock places a breakpoint at every edge. The VCO's ck driver is now 4 um long, so ck edges take 4 to 18 ns and about 50 time points fall on each. The cap_cmim series resistor, the decoupling, the start-up branch and the rhigh substrate terminal showed no part in these stops.
+
+With both steps, the vco bench ran 60 us at all six cases (tt, ss and ff, each at -35 and 125 C) at reltol 1e-4, and the whole loop ran 100 us at tt at reltol 1e-3 and 3e-4 (scratch decks of the loop bench without its .ac). Whether the other corners of the loop run through is shown by CI.
+
+Run time of the loop deck
+-------------------------
+
+PSP103 evaluation takes about 70 percent of the CPU time (a profile of a 12 us loop run), so the cost is the number of MOS devices times the Newton iterations. The nine-stage ring keeps an edge in flight at all times and sets most of the time points, and the slow ck edges add about 50 points each. At tt the whole loop took 9.6 s of CPU per simulated microsecond at reltol 1e-4 (a 150 us run), which would make the 1.09 ms loop deck take about three hours. At reltol 1e-3 it took 3.9 s/us. The loop, supply and ripple decks therefore set reltol 1e-3 in the deck, and the block benches stay at the configuration's 1e-4. The VCO frequency over 60 to 100 us of a 100 us loop run at tt was 932.333 kHz at 1e-3, 932.306 kHz at 3e-4 and 932.308 kHz at 1e-4, so the looser tolerance moves it by 0.003 percent (scratch decks of the loop bench without its .ac, run outside signoff). The free-running VCO alone is another matter: bias with VCO at vctrl = 0.9 V ran at 1171.3 kHz at 1e-3, 1179.9 kHz at 1e-4 and 1182.6 kHz at 1e-5, so the vco bench stays at 1e-4. The second bridge of the old f0 load (99 MOS devices, used only for the .ac) was also removed from the transient decks.
 
 Bridge simulated as one rhigh per segment
 -----------------------------------------
@@ -46,7 +58,9 @@ The cb bench read -279 ohm (outer slice) and -122 ohm (middle) at ff. The booste
 Loop not locking at typical
 ---------------------------
 
-The one complete loop run so far (make loop-clamped at tt_1v20_27C, 1.135 ms) did not lock. After the ramp the VCO's drive-period average wandered between 356 and 653 kHz instead of settling near 943 kHz, the OTA output swung from -0.04 to 0.79 V, and the supply current was 69.2 uA. Early scratch runs of 70 to 150 us showed the same wandering, with the integrator output slewing at about 1 uA into Cint (ten times the detector's expected output), the commutator nodes op and on spiking at every switching edge, and the node on drifting down to 0.45 V while op stayed at 0.82 V, which rails the OTA. The common-mode loop of the current buffer, which alone sets the level of on, is the first suspect. The cause is not found yet and no fix is made.
+The one complete loop run of the first cut (make loop-clamped at tt_1v20_27C, 1.135 ms, with 0.13 um devices) did not lock. After the ramp the VCO's drive-period average wandered between 356 and 653 kHz instead of settling near 943 kHz, the OTA output swung from -0.04 to 0.79 V, and the node on drifted down to 0.45 V while op stayed at 0.82 V.
+
+Before the loop was closed again, the detector and the VCO were measured open-loop with ck from a source (bench loopgain). At tt the detector gain is +1.10 uA per unit fractional frequency error with the correct sign, the VCO gain at the lock point is 1.55 MHz/V, and the gain per drive period is 0.63, against a hand figure of 0.59 (2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA). The detector into the real keet_ota held op and on at 0.822 and 0.824 V. With the 0.5 um devices the loop locks at tt, through the clamp (967.9 kHz with the old 4.59 pF bridge) and without it (931.5 kHz with the 5 pF bridge, +0.25 percent against 4 f0). The common-mode sense pair of keet_cb follows the higher of op and on once they split, so once the OTA rails nothing holds on. That fits the first cut's symptoms but was not simulated, and it is listed as open.
 
 Co-simulator restarted by an analysis ahead of the transient
 ------------------------------------------------------------
@@ -56,9 +70,9 @@ The loop bench first ran its .ac of the bridge and then the transient. d_cosim s
 Bridge f0 from .ac after the transient
 --------------------------------------
 
-In the clamped loop run, the .ac of the second bridge after the transient gave a zero-phase frequency of 122.7 kHz, while a separate .ac of the same keet_bridge_load at typical gives 241.4 kHz. The cause is not found yet. One possibility is that the operating point of the whole loop starts the second bias reference at its zero-current state.
+In the clamped loop run, the .ac of the second bridge after the transient gave a zero-phase frequency of 122.7 kHz, while a separate .ac of the same keet_bridge_load at typical gives 241.4 kHz. That load carried its own bias reference, which the operating point of the whole deck may have started at its zero-current state. The cause was not confirmed. The f0 reference (keet_bridge_reference) now has no bias and no buffer, so the case cannot arise.
 
 Loop bench ending before its gate closes
 ----------------------------------------
 
-With the VCO at 450 kHz the gate opened at 158 us and had not closed when the run ended at 1135 us, because the 32nd RTC edge after it falls at 1130 us and the synchroniser adds two to three VCO periods. The loop bench now runs to 1145 us.
+With the VCO at 450 kHz the gate opened at 158 us and had not closed when the run ended at 1135 us, because the 32nd RTC edge after it falls at 1130 us and the synchroniser adds two to three VCO periods. The loop bench now places an RTC edge at 101.0 us, 11 us after start rises, so the gate opens there and closes at 1077.6 us plus the synchroniser delay, and the run ends at 1090 us.

@@ -1,4 +1,4 @@
-"""Loop run at typical with clamped Newton iterates."""
+"""Loop run at one corner with clamped Newton iterates."""
 
 import os
 import subprocess
@@ -8,18 +8,29 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-HEADER = [
-    f".lib {KIT}/models/cornerMOSlv.lib mos_tt",
-    f".lib {KIT}/models/cornerRES.lib res_typ",
-    f".lib {KIT}/models/cornerCAP.lib cap_typ",
-    ".temp 27",
-    ".param vdd=1.2",
-    ".option method=gear reltol=1e-3",
-]
+PASSIVES = {None: "typ", "wcs": "wcs", "bcs": "bcs"}
+
+
+def header(name):
+    """Model and condition lines of a corner of the locked limits."""
+    limits = tomllib.loads((ROOT / "signoff" / "keet.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if name not in corners:
+        raise SystemExit(f"loop_clamped: no corner {name}; the corners are {', '.join(corners)}")
+    corner = corners[name]
+    return [
+        f".lib {KIT}/models/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {KIT}/models/cornerRES.lib res_{PASSIVES[corner.get('res')]}",
+        f".lib {KIT}/models/cornerCAP.lib cap_{PASSIVES[corner.get('cap')]}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        ".option method=gear reltol=1e-4",
+    ]
 
 
 def main():
-    folder = ROOT / "build" / "clamped" / "loop"
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt_1v20_27C"
+    folder = ROOT / "build" / "clamped" / "loop" / corner
     folder.mkdir(parents=True, exist_ok=True)
 
     # load the kit's models, PSP103 and R3-CMC through the clamp
@@ -34,15 +45,15 @@ def main():
         "",
     ]))
 
-    # write the loop bench at typical with its cells
+    # write the loop bench at the corner with its cells
     deck = (ROOT / "bench" / "loop.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     library = tomllib.loads((ROOT / "signoff" / "keet.toml").read_text())["library"]
     cells = [f".include {ROOT}/{library['schematic'].format(cell=cell)}" for cell in library["cells"]]
-    (folder / "run.sp").write_text("\n".join(deck[:1] + HEADER + cells + deck[1:]) + "\n")
+    (folder / "run.sp").write_text("\n".join(deck[:1] + header(corner) + cells + deck[1:]) + "\n")
 
     # simulate, then measure as the bench's post step does
     environment = dict(os.environ, OSDI_CLAMP_LOW="-0.6", OSDI_CLAMP_HIGH="1.9", PDK="ihp-sg13g2")
-    print(f"loop_clamped: simulating in {folder}", flush=True)
+    print(f"loop_clamped: simulating {corner} in {folder}", flush=True)
     with open(folder / "run.log", "w") as log:
         simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                     stdout=log, stderr=subprocess.STDOUT)
