@@ -36,6 +36,7 @@ let stop = 8 * period
 tran 5n 36u 0 20n
 let differential = i(von) - i(vop)
 meas tran at_lock avg differential from=$&start to=$&stop
+set at_lock = "$&at_lock"
 
 * the same at 0.5 percent above
 alterparam step=0.005
@@ -46,12 +47,14 @@ let stop = 8 * period
 tran 5n 36u 0 20n
 let differential = i(von) - i(vop)
 meas tran above_lock avg differential from=$&start to=$&stop
+set above_lock = "$&above_lock"
 
 * frequency where the detector output crosses zero
-let slope = (above_lock - at_lock) / 0.005
-let lock_error = -100 * at_lock / slope
+* Values pass between the two runs as variables, because each run makes its own plot.
+let slope = ($above_lock - $at_lock) / 0.005
+let lock_error = -100 * $at_lock / slope
 let gain_ua = slope * 1e6
-let output_na = at_lock * 1e9
+let output_na = $at_lock * 1e9
 echo "detector_gain_ua = $&gain_ua"
 echo "detector_output_na = $&output_na"
 echo "lock_error_pct = $&lock_error"

@@ -50,13 +50,13 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R8
      - A 1.2 ms loop deck takes about twice as long at the fast corner as at typical, and a 1.2 ms ripple deck would pass the 30-minute run limit.
      - misses the CI aim
-     - Only the loop deck is long. The supply and ripple decks lock for 150 us and measure over 200 us.
-     - CI time and the loop deck's time at each corner, in the README
+     - Only the loop deck is long. The supply and ripple decks start near the lock point, run 60 us and measure over the last 20 us. The loop deck runs at reltol 1e-3.
+     - CI time and the loop deck's CPU time at each corner, in the README
    * - R9
      - rhigh's body capacitance lowers the .ac zero-phase frequency by about 4 percent at 2 um width, which eats the VCO's low margin if the VCO is sized to the ideal table.
      - costs margin
      - Every f0 comes from .ac of the drawn sizes, and the typical centre stays within 2 percent of 236 kHz.
-     - loop and vco benches print f0_khz from .ac
+     - loop, vco and loopgain benches print f0_khz from .ac; bridge_centre row
    * - R10
      - 42 pF of cap_cmim and 2.8 MOhm of rhigh alone fill a 0.04 mm2 area budget.
      - costs margin
