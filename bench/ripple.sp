@@ -10,7 +10,7 @@ xdut vdd 0 ck vctrl keet
 cck_load ck 0 10f
 
 * start the integrator and both hold capacitors near the lock point
-.ic v(vctrl)=0.6 v(xdut.xota.xcore.hold)=0.6 v(xdut.xota.xcore.out)=0.6
+.ic v(vctrl)=0.6 v(xdut.xota.xcore.hold)=0.6 v(xdut.xota.out)=0.6
 
 .control
 set num_threads=1

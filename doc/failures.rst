@@ -60,7 +60,7 @@ Loop not locking at typical
 
 The one complete loop run of the first cut (make loop-clamped at tt_1v20_27C, 1.135 ms, with 0.13 um devices) did not lock. After the ramp the VCO's drive-period average wandered between 356 and 653 kHz instead of settling near 943 kHz, the OTA output swung from -0.04 to 0.79 V, and the node on drifted down to 0.45 V while op stayed at 0.82 V.
 
-Before the loop was closed again, the detector and the VCO were measured open-loop with ck from a source (bench loopgain). At tt the detector gain is +1.10 uA per unit fractional frequency error with the correct sign, the VCO gain at the lock point is 1.55 MHz/V, and the gain per drive period is 0.63, against a hand figure of 0.59 (2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA). The detector into the real keet_ota held op and on at 0.822 and 0.824 V. With the 0.5 um devices the loop locks at tt, through the clamp (967.9 kHz with the old 4.59 pF bridge) and without it (931.5 kHz with the 5 pF bridge, +0.25 percent against 4 f0). The common-mode sense pair of keet_cb follows the higher of op and on once they split, so once the OTA rails nothing holds on. That fits the first cut's symptoms but was not simulated, and it is listed as open.
+Before the loop was closed again, the detector and the VCO were measured open-loop with ck from a source (bench loopgain). At tt the detector gain is +1.10 uA per unit fractional frequency error with the correct sign, the VCO gain at the lock point is 1.55 MHz/V, and the gain per drive period is 0.63, against a hand figure of 0.59 (2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA). The detector into the real keet_ota held op and on at 0.822 and 0.824 V. With the 0.5 um devices the loop locks at tt, through the clamp (967.9 kHz with the old 4.59 pF bridge) and without it (931.28 kHz over 80 to 100 us with the 5 pF bridge, +0.23 percent against 4 f0). The common-mode sense pair of keet_cb follows the higher of op and on once they split, so once the OTA rails nothing holds on. That fits the first cut's symptoms but was not simulated, and it is listed as open.
 
 Co-simulator restarted by an analysis ahead of the transient
 ------------------------------------------------------------
@@ -76,3 +76,18 @@ Loop bench ending before its gate closes
 ----------------------------------------
 
 With the VCO at 450 kHz the gate opened at 158 us and had not closed when the run ended at 1135 us, because the 32nd RTC edge after it falls at 1130 us and the synchroniser adds two to three VCO periods. The loop bench now places an RTC edge at 101.0 us, 11 us after start rises, so the gate opens there and closes at 1077.6 us plus the synchroniser delay, and the run ends at 1090 us.
+
+Loop deck too slow for CI
+-------------------------
+
+In the CI run of commit 1cbd1c7 the loop deck (reltol 1e-3) had not finished its 1.09 ms after 95 minutes at tt_1v20_27C and ff_1v32_125C, and at ss_1v08_m35C it stopped with 'timestep too small' after 4.96 us of the supply ramp. A 100 us run at tt had taken 3.97 s of CPU per simulated microsecond, which predicted about 72 minutes, so the later part of the run costs more than its first 100 us. The cause is not found. The loop rows stay pending, and the bench's limit is 60 minutes so that CI stays well inside its own limit. Ways to go on are a divider and buffer whose every edge is slower than the time step that reltol 1e-3 chooses (the clamp showed the divider's clock_bar line overshooting to 3.4 V in the first Newton iterate of a step, in a supply run at 1e-3), fewer MOS devices in the transient, and a conversion started as soon as the loop has settled.
+
+Supply deck not run by signoff
+------------------------------
+
+signoff does not run bench supply, because its deck never uses {vdd}. The supply_sensitivity row asks for the locked frequency at 1.08, 1.20 and 1.32 V at every corner, so the deck sets its own supplies. Only the locked row's reason could say so, and the project cannot change it, so the row is pending with a 'tool:' reason and `signoff sim signoff/keet.toml supply --corner NAME` stands in.
+
+Benches that ran for the first time
+-----------------------------------
+
+Two benches failed once the transient decks ran through. The mismatch bench read its first detector output after a reset, which makes a new plot, so every sample gave no value. It now passes both outputs as variables. The supply and ripple decks set an initial condition on xdut.xota.xcore.out, which does not exist (the OTA output is xdut.xota.out), and signoff voids a run on that warning. With the node ignored, the ripple runs had started with the integrator at its operating point, and at ss the clean run had not locked within 60 us (685.0 kHz against 4 f0 of 588.4 kHz).
