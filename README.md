@@ -26,8 +26,8 @@ Every figure below is from the schematic. The block rows come from the CI run of
 | lock error | 0.5 % typical, 1.5 % corners | +0.23 % outside signoff (see below) | stops (tool) | not finished | pending |
 | settling from a supply ramp | at most 150 us | about 70 us outside signoff (see below) | stops (tool) | not finished | pending |
 | supply current | at most 100 uA | not finished | | | pending |
-| supply sensitivity | at most 0.25 % | «SUP_TT» | «SUP_SS» | «SUP_FF» | «SUP_STATE» |
-| ripple shift | at most 0.1 % | 0.498 % | 5.14 % (not settled: 685.0 kHz clean against 588 kHz) | 0.098 % | pending |
+| supply sensitivity | at most 0.25 % | 0.117 % | 12.5 % (the 1.20 V run had not locked: 668.9 kHz against 4 f0 of 588.4 kHz) | 0.156 % | pending (not run by signoff) |
+| ripple shift | at most 0.1 % | 0.312 % | 0.701 % | 0.237 % | pending |
 | lock-error sigma (30 seeds) | at most 0.3 % | 0.230 % | | | met |
 | VCO range, low margin (-35 C, 125 C) | at least 10 % | 53.8 %, 39.1 % | 55.4 %, 36.9 % | 54.1 %, 42.3 % | met |
 | VCO range, high margin (-35 C, 125 C) | at least 10 % | 46.2 %, 50.7 % | 25.7 %, 37.1 % | 56.2 %, 57.1 % | met |
