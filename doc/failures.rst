@@ -26,12 +26,12 @@ The repair was made in the circuit, in two steps.
 1. Every 0.13 um device was lengthened to 0.5 um, and the drive was re-sized to the same W/L (fingers of 2.3 um and 4.6 um). A 1 MHz loop needs no 30 ps edges. keet_div alone with a pulse clock then ran 400 us at every corner, and bias with VCO ran 60 us at tt -35 C, ss -35 C and tt 125 C. The vco bench (bias, VCO and divider) still stopped, at tt 125 C after 7.43 us and at ss -35 C after 56.4 us, and the whole loop at reltol 1e-3 stopped within 7 to 36 us.
 2. The clamp, run in watch mode (logging without pulling back) on those two vco runs, showed where they start. No bias or VCO-core node left the window before the stop. In the first attempt of the failing step, the divider's internal clock went to 2.7 V, and on the retried step clock and clock_bar went to -74 and -84 V and ck to +175 V, then NaN. ngspice named xvco.pstarve and xbias.mirror only because its NaN check met them first. The ring's slow stage edge, amplified by the two output inverters, gave ck a 2 ns edge that arrived inside a 3 to 10 ns step chosen by the ring nodes, so all 96 divider devices switched in one Newton solve. The divider alone survives because its pulse clock places a breakpoint at every edge. The VCO's ck driver is now 4 um long, so ck edges take 4 to 18 ns and about 50 time points fall on each. The cap_cmim series resistor, the decoupling, the start-up branch and the rhigh substrate terminal showed no part in these stops.
 
-With both steps, the vco bench ran 60 us at all six cases (tt, ss and ff, each at -35 and 125 C) at reltol 1e-4, and the whole loop ran 100 us at tt at reltol 1e-3 and 3e-4 (scratch decks of the loop bench without its .ac). Whether the other corners of the loop run through is shown by CI.
+With both steps, the vco bench ran 60 us at all six cases (tt, ss and ff, each at -35 and 125 C) at reltol 1e-4, and the whole loop ran 100 us at tt at reltol 1e-3, 3e-4 and 1e-4 (scratch decks of the loop bench without its .ac). In CI the loop deck at reltol 1e-3 still stops at ss_1v08_m35C, after 4.96 us of its supply ramp.
 
 Run time of the loop deck
 -------------------------
 
-PSP103 evaluation takes about 70 percent of the CPU time (a profile of a 12 us loop run), so the cost is the number of MOS devices times the Newton iterations. The nine-stage ring keeps an edge in flight at all times and sets most of the time points, and the slow ck edges add about 50 points each. At tt the whole loop took 9.6 s of CPU per simulated microsecond at reltol 1e-4 (a 150 us run), which would make the 1.09 ms loop deck take about three hours. At reltol 1e-3 it took 3.9 s/us. The loop, supply and ripple decks therefore set reltol 1e-3 in the deck, and the block benches stay at the configuration's 1e-4. The VCO frequency over 60 to 100 us of a 100 us loop run at tt was 932.333 kHz at 1e-3, 932.306 kHz at 3e-4 and 932.308 kHz at 1e-4, so the looser tolerance moves it by 0.003 percent (scratch decks of the loop bench without its .ac, run outside signoff). The free-running VCO alone is another matter: bias with VCO at vctrl = 0.9 V ran at 1171.3 kHz at 1e-3, 1179.9 kHz at 1e-4 and 1182.6 kHz at 1e-5, so the vco bench stays at 1e-4. The second bridge of the old f0 load (99 MOS devices, used only for the .ac) was also removed from the transient decks.
+PSP103 evaluation takes about 70 percent of the CPU time (a profile of a 12 us loop run), so the cost is the number of MOS devices times the Newton iterations. The nine-stage ring keeps an edge in flight at all times and sets most of the time points, and the slow ck edges add about 50 points each. At tt the whole loop took 9.6 s of CPU per simulated microsecond at reltol 1e-4 (a 150 us run), which would make the 1.09 ms loop deck take about three hours. At reltol 1e-3 it took 3.9 s/us. The loop deck therefore sets reltol 1e-3 in the deck, and every other bench stays at the configuration's 1e-4. The supply and ripple decks were tried at 1e-3 and stopped at tt after 9 to 45 us, so they stay at 1e-4. The VCO frequency over 60 to 100 us of a 100 us loop run at tt was 932.333 kHz at 1e-3, 932.306 kHz at 3e-4 and 932.308 kHz at 1e-4, so the looser tolerance moves it by 0.003 percent (scratch decks of the loop bench without its .ac, run outside signoff). The free-running VCO alone is another matter: bias with VCO at vctrl = 0.9 V ran at 1171.3 kHz at 1e-3, 1179.9 kHz at 1e-4 and 1182.6 kHz at 1e-5, so the vco bench stays at 1e-4. The second bridge of the old f0 load (99 MOS devices, used only for the .ac) was also removed from the transient decks.
 
 Bridge simulated as one rhigh per segment
 -----------------------------------------
