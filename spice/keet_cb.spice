@@ -69,14 +69,6 @@ Xswitchp3op vdd vss dp3 op high3 low3 keet_cb_gate
 Xswitchp3on vdd vss dp3 on low3 high3 keet_cb_gate
 Xswitchn3on vdd vss dn3 on high3 low3 keet_cb_gate
 Xswitchn3op vdd vss dn3 op low3 high3 keet_cb_gate
-
-* estimated wire loads
-Cwirep1 dp1 vss 3f
-Cwirep2 dp2 vss 3f
-Cwirep3 dp3 vss 3f
-Cwiren1 dn1 vss 3f
-Cwiren2 dn2 vss 3f
-Cwiren3 dn3 vss 3f
 .ends keet_cb_core
 
 .subckt keet_cb vdd vss ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias op on

@@ -1,0 +1,315 @@
+# KEET current buffer layout
+
+units microns
+drc off
+cellname create keet_cb
+load keet_cb
+
+# Set the floorplan
+set pitch 0.6
+set columnpitch 13.0
+set columnstart 27.0
+set inverterstart 15.2
+set inverterpitch 2.0
+set right 104.6
+set nrowbottom 5.1
+set prowtop 25.0
+set chopperstart [expr {$inverterstart + 0.9 - 0.15}]
+
+foreach {name y} {
+    A0 0.6 A1 1.2 A2 1.8 A3 2.4 A4 3.0 A5 3.6
+    B0 14.0 B1 14.6 B2 15.2 B3 15.8 B4 16.4 B5 17.0 B6 17.6 B7 18.2 B8 18.8 B9 19.4 B10 20.0
+    C0 26.5 C1 27.1 C2 27.7 C3 28.3 C4 28.9
+} {
+    set track($name) $y
+}
+
+# Name the full-width tracks
+set global(A0) op
+set global(A1) on
+set global(B0) nbias
+set global(B9) pbias
+set global(B10) cmgate
+set global(C0) op
+set global(C1) on
+set global(C4) vdd
+foreach {name net} {B3 high1 B4 low1 B5 high2 B6 low2 B7 high3 B8 low3} {
+    set global($name) $net
+    set chopper($name) 1
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# Record a via2 or via3 on a track, so its segment covers it
+proc tap {trackname net x} {
+    global track global group points chopper chopperstart
+    set shared [info exists global($trackname)]
+    if {[info exists chopper($trackname)] && $x < $chopperstart} {
+        set shared 0
+    }
+    if {$shared} {
+        if {$global($trackname) ne $net} {
+            error "$net on the $global($trackname) track $trackname"
+        }
+        set key [list $trackname $net global]
+    } else {
+        set key [list $trackname $net $group]
+    }
+    lappend points($key) $x
+}
+
+# Place a device with its diffusion edge on the row line
+array set cells {}
+proc device {type name w l x vias} {
+    global cells nrowbottom prowtop
+    set key "$type $w $l $vias"
+    if {![info exists cells($key)]} {
+        if {$type eq "nmos"} {
+            set contacts {topc 1 botc 0}
+        } else {
+            set contacts {topc 0 botc 1}
+        }
+        set cells($key) [magic::gencell_makecell sg13g2::sg13_lv_$type \
+            w $w l $l nf 1 m 1 guard 0 doports 0 {*}$contacts {*}$vias]
+        load keet_cb
+    }
+    if {$type eq "nmos"} {
+        set center [expr {$nrowbottom + $w / 2.0}]
+        set origin [expr {$center + 0.095}]
+    } else {
+        set center [expr {$prowtop - $w / 2.0}]
+        set origin [expr {$center - 0.095}]
+    }
+    box values 0 0 0 0
+    getcell $cells($key) child 0 0 parent $x $origin
+    identify $name
+    return $center
+}
+
+# Connect a source or drain to its rail or to a track
+proc terminal {type x center w spec} {
+    global track nrowbottom prowtop
+    set net [lindex $spec end]
+    if {$type eq "nmos" && $net eq "vss"} {
+        rect m1 [expr {$x - 0.15}] [expr {$nrowbottom - 0.9}] [expr {$x + 0.15}] $center
+        return
+    }
+    if {$type eq "pmos" && $net eq "vdd"} {
+        rect m1 [expr {$x - 0.15}] $center [expr {$x + 0.15}] [expr {$prowtop + 0.9}]
+        return
+    }
+    set trackname [lindex $spec 0]
+    set y $track($trackname)
+
+    # Widen the metal1 of a narrow device to its minimum area
+    if {$w < 0.5} {
+        if {$type eq "nmos"} {
+            rect m1 [expr {$x - 0.15}] [expr {$center - 0.35}] [expr {$x + 0.15}] $center
+        } else {
+            rect m1 [expr {$x - 0.15}] $center [expr {$x + 0.15}] [expr {$center + 0.35}]
+        }
+    }
+    if {$y < $center} {
+        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $center
+    } else {
+        rect m2 [expr {$x - 0.1}] $center [expr {$x + 0.1}] $y
+    }
+    via via2 $x $y
+    tap $trackname $net $x
+}
+
+# Draw one transistor with its three wires
+proc transistor {type name w l x west gate east} {
+    global track
+
+    # Leave out the via1 of a side tied to its rail by metal1 alone
+    set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
+    set vias {}
+    if {[lindex $west end] eq $rail} {
+        lappend vias viadrn 0
+    }
+    if {[lindex $east end] eq $rail} {
+        lappend vias viasrc 0
+    }
+    set center [device $type $name $w $l $x $vias]
+    set side [expr {$l / 2.0 + 0.19}]
+    terminal $type [expr {$x - $side}] $center $w $west
+    terminal $type [expr {$x + $side}] $center $w $east
+    lassign $gate trackname net
+    set y $track($trackname)
+    if {$type eq "nmos"} {
+        set pad [expr {$center + $w / 2.0 + 0.22}]
+        rect m2 [expr {$x - 0.1}] $pad [expr {$x + 0.1}] $y
+    } else {
+        set pad [expr {$center - $w / 2.0 - 0.22}]
+        rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $pad
+    }
+    via via2 $x $y
+    tap $trackname $net $x
+}
+
+# Join tracks of one net with a metal4 riser
+proc riser {net x bottom top tracknames} {
+    global track
+    rect m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] $top
+    foreach trackname $tracknames {
+        via via3 $x $track($trackname)
+        tap $trackname $net $x
+    }
+}
+
+proc span {first last} {
+    global track
+    return [list [expr {$track($first) - 0.15}] [expr {$track($last) + 0.15}]]
+}
+
+# Draw the common-mode loop
+set group common
+transistor nmos xreferencesink 1 2 1.94 vss {B0 nbias} {A2 reference}
+transistor nmos xtail 2 2 5.22 vss {B0 nbias} {A3 tail}
+transistor nmos xsensep 2 1 8.0 {A5 vdd} {B2 op} {A3 tail}
+transistor nmos xsenseref 4 1 10.28 {A3 tail} {B1 reference} {A4 cmgate}
+transistor nmos xsensen 2 1 12.56 {A3 tail} {B3 on} {A5 vdd}
+transistor pmos xreferencediode 4 0.5 3.5 {C2 reference} {B1 reference} vdd
+transistor pmos xcmdiode 1 1 6.6 {C3 cmgate} {B10 cmgate} vdd
+riser reference 2.5 {*}[span A2 C2] {A2 B1 C2}
+riser op 9.0 {*}[span A0 C0] {A0 B2 C0}
+riser cmgate 11.4 {*}[span A4 C3] {A4 B10 C3}
+riser on 12.0 {*}[span A1 C1] {A1 B3 C1}
+riser vdd 13.8 {*}[span A5 C4] {A5 C4}
+
+# Draw the chopper inverters in phase order
+set index 0
+foreach {input output trackname} {
+    p225 high1 B3  p45 low1 B4  p270 high2 B5  p90 low2 B6  p315 high3 B7  p135 low3 B8
+} {
+    set group inverter$index
+    set x [expr {$inverterstart + $inverterpitch * $index}]
+    set west [expr {$x - 0.44}]
+    transistor nmos xbuffer${index}n 0.5 0.5 $x [list A2 $output] [list B1 $input] vss
+    transistor pmos xbuffer${index}p 1 0.5 $x [list C2 $output] [list B1 $input] vdd
+    riser $output [expr {$x + 0.9}] {*}[span A2 C2] [list A2 $trackname C2]
+    set label($input) [list m3 $x $track(B1)]
+    incr index
+}
+
+# Draw the slices, each pair of a segment placed point-symmetric about the middle
+set index 0
+foreach {side segment} {p 1 n 2 p 3 n 3 p 2 n 1} {
+    set group slice$index
+    set x0 [expr {$columnstart + $columnpitch * $index}]
+    set high [lindex {B3 B5 B7} [expr {$segment - 1}]]
+    set low [lindex {B4 B6 B8} [expr {$segment - 1}]]
+    if {$side eq "p"} {
+        set first op
+        set second on
+    } else {
+        set first on
+        set second op
+    }
+    set firsttrack [expr {$first eq "op" ? "A0" : "A1"}]
+    set secondtrack [expr {$second eq "op" ? "A0" : "A1"}]
+    set firstupper [expr {$first eq "op" ? "C0" : "C1"}]
+    set secondupper [expr {$second eq "op" ? "C0" : "C1"}]
+    set input i$side$segment
+    set drain d$side$segment
+    set gate g$side$segment
+
+    transistor nmos xsink$side$segment 4 2 [expr {$x0 + 1.34}] vss {B0 nbias} [list A3 $input]
+    transistor nmos xcascode$side$segment 8 0.3 [expr {$x0 + 3.77}] [list A3 $input] [list B1 $gate] [list A2 $drain]
+    transistor nmos xswitchn$side$segment 0.5 0.5 [expr {$x0 + 5.45}] [list A2 $drain] [list $high high$segment] [list $firsttrack $first]
+    transistor nmos xswitchm$side$segment 0.5 0.5 [expr {$x0 + 7.23}] [list $secondtrack $second] [list $low low$segment] [list A2 $drain]
+    transistor nmos xboost$side$segment 0.3 2 [expr {$x0 + 9.76}] [list A4 $gate] [list B2 $input] vss
+
+    transistor pmos xtop$side$segment 4 1 [expr {$x0 + 2.6}] [list C2 $drain] {B10 cmgate} vdd
+    transistor pmos xswitchp$side$segment 2 0.5 [expr {$x0 + 6.34}] [list C2 $drain] [list $low low$segment] [list $firstupper $first]
+    transistor pmos xswitchq$side$segment 2 0.5 [expr {$x0 + 8.3}] [list $secondupper $second] [list $high high$segment] [list C2 $drain]
+    transistor pmos xload$side$segment 1 2 [expr {$x0 + 10.9}] [list C3 $gate] {B9 pbias} vdd
+
+    riser $input [expr {$x0 + 3.0}] 0 [expr {$track(B2) + 0.15}] {A3 B2}
+    riser $drain [expr {$x0 + 4.6}] {*}[span A2 C2] {A2 C2}
+    riser $gate [expr {$x0 + 9.0}] {*}[span A4 C3] {A4 B1 C3}
+    set label($input) [list m4 [expr {$x0 + 3.0}] 0.15]
+
+    # Tie the vdd track to the ntap strip
+    set x [expr {$x0 + 12.6}]
+    via via1 $x [expr {$prowtop + 0.75}]
+    rect m2 [expr {$x - 0.1}] [expr {$prowtop + 0.75}] [expr {$x + 0.1}] $track(C4)
+    via via2 $x $track(C4)
+    incr index
+}
+
+# Join op and on at the far end as well
+set group end
+riser op [expr {$right - 1.2}] {*}[span A0 C0] {A0 C0}
+riser on [expr {$right - 0.6}] {*}[span A1 C1] {A1 C1}
+
+# Draw the full-width tracks
+foreach trackname [array names global] {
+    set start 0.3
+    if {[info exists chopper($trackname)]} {
+        set start $chopperstart
+    }
+    set y $track($trackname)
+    rect m3 $start [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+}
+
+# Draw the local track segments
+foreach key [array names points] {
+    lassign $key trackname net group
+    if {$group eq "global"} {
+        continue
+    }
+    set xs [lsort -real $points($key)]
+    set x1 [expr {[lindex $xs 0] - 0.15}]
+    set x2 [expr {[lindex $xs end] + 0.15}]
+    if {$x2 - $x1 < 0.6} {
+        set middle [expr {($x1 + $x2) / 2.0}]
+        set x1 [expr {$middle - 0.3}]
+        set x2 [expr {$middle + 0.3}]
+    }
+    set y $track($trackname)
+    rect m3 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+# Draw the substrate tap strip under the nmos row
+box values 0.37 [expr {$nrowbottom - 0.83}] [expr {$right + 0.23}] [expr {$nrowbottom - 0.67}]
+paint psc
+rect psd 0.3 [expr {$nrowbottom - 0.9}] [expr {$right + 0.3}] [expr {$nrowbottom - 0.6}]
+rect m1 0.3 [expr {$nrowbottom - 0.9}] [expr {$right + 0.3}] [expr {$nrowbottom - 0.6}]
+
+# Draw the nwell and its tap strip over the pmos row
+rect nwell 0.0 [expr {$track(B10) + 0.4}] [expr {$right + 0.6}] [expr {$prowtop + 1.3}]
+box values 0.37 [expr {$prowtop + 0.67}] [expr {$right + 0.23}] [expr {$prowtop + 0.83}]
+paint nsc
+rect nsd 0.3 [expr {$prowtop + 0.6}] [expr {$right + 0.3}] [expr {$prowtop + 0.9}]
+rect m1 0.3 [expr {$prowtop + 0.6}] [expr {$right + 0.3}] [expr {$prowtop + 0.9}]
+
+# Label the ports
+set label(vss) [list m1 1.0 [expr {$nrowbottom - 0.75}]]
+set label(vdd) [list m3 1.0 $track(C4)]
+set label(nbias) [list m3 1.0 $track(B0)]
+set label(pbias) [list m3 [expr {$right - 0.3}] $track(B9)]
+set label(op) [list m3 1.0 $track(A0)]
+set label(on) [list m3 1.0 $track(A1)]
+set order 0
+foreach name {vdd vss ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias op on} {
+    lassign $label($name) layer x y
+    box values [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make [incr order]
+}
+
+# Write the layout
+select top cell
+puts "keet_cb: [box width] x [box height] um"
+file mkdir build/layout
+gds write build/layout/keet_cb.gds
+quit -noprompt

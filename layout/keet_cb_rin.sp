@@ -1,0 +1,60 @@
+KEET drawn current buffer input resistance
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+.include $ROOT/spice/keet_bias.spice
+.include $ROOT/spice/keet_drive.spice
+.include $ROOT/spice/keet_bridge.spice
+.include $ROOT/spice/keet_ota.spice
+.include $ROOT/spice/keet_cb.spice
+xbias vdd vss nbias pbias nres keet_bias
+
+* bridge on its held drive as the source impedance of the inputs
+vdhi drive_hi 0 {vdd}
+vdlo drive_lo 0 0
+xdrive drive_hi drive_lo drive_hi drive_hi drive_hi drive_lo drive_lo drive_lo dp1 dp2 dp3 dn1 dn2 dn3 keet_drive
+xbridge dp1 dp2 dp3 dn1 dn2 dn3 sp1 sp2 sp3 in1 in2 in3 vss keet_bridge
+vsensep1 sp1 ip1 0
+vsensep2 sp2 ip2 0
+iinjectouter 0 ip1 dc 0 ac 0
+iinjectmiddle 0 ip2 dc 0 ac 0
+
+* clocks parked with pK high
+vclock45 p45 0 {vdd}
+vclock90 p90 0 {vdd}
+vclock135 p135 0 {vdd}
+vclock225 p225 0 0
+vclock270 p270 0 0
+vclock315 p315 0 0
+
+* drawn buffer into its integrator
+xbuffer vdd vss ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias op on keet_cb
+vsample sample 0 0
+vtransfer transfer 0 0
+xintegrator vdd vss op on sample transfer nbias vctrl keet_ota
+
+.control
+set num_threads=1
+save v(ip1) v(ip2) i(vsensep1) i(vsensep2)
+
+* inject into the outer slice
+alter iinjectouter acmag=1
+ac lin 1 236k 236k
+alter iinjectouter acmag=0
+
+* inject into the middle slice
+alter iinjectmiddle acmag=1
+ac lin 1 236k 236k
+
+* combine the two runs (plots ac1 and ac2)
+let rinouter = real(ac1.v(ip1)/(1 + ac1.i(vsensep1)))
+let rinmiddle = real(ac2.v(ip2)/(1 + ac2.i(vsensep2)))
+
+* Each slice is judged against its own segment, 459 kOhm outer and 328 kOhm middle.
+let rinpct = 100*max(rinouter/459e3, rinmiddle/328e3)
+echo "rin_outer_ohm = $&rinouter"
+echo "rin_middle_ohm = $&rinmiddle"
+echo "rin_pct = $&rinpct"
+.endc
+.end
