@@ -13,13 +13,14 @@ set inverterstart 15.2
 set inverterpitch 2.0
 set right 104.6
 set nrowbottom 5.1
-set prowtop 25.0
+set prowtop 26.2
 set chopperstart [expr {$inverterstart + 0.9 - 0.15}]
 
 foreach {name y} {
     A0 0.6 A1 1.2 A2 1.8 A3 2.4 A4 3.0 A5 3.6
     B0 14.0 B1 14.6 B2 15.2 B3 15.8 B4 16.4 B5 17.0 B6 17.6 B7 18.2 B8 18.8 B9 19.4 B10 20.0
-    C0 26.5 C1 27.1 C2 27.7 C3 28.3 C4 28.9
+    B11 20.6 B12 21.2
+    C0 27.7 C1 28.3 C2 28.9 C3 29.5 C4 30.1
 } {
     set track($name) $y
 }
@@ -28,14 +29,15 @@ foreach {name y} {
 set global(A0) op
 set global(A1) on
 set global(B0) nbias
-set global(B9) pbias
-set global(B10) cmgate
+set global(B11) pbias
+set global(B12) cmgate
 set global(C0) op
 set global(C1) on
 set global(C4) vdd
-foreach {name net} {B3 high1 B4 low1 B5 high2 B6 low2 B7 high3 B8 low3} {
+# Shield the chopper lines with vss on both sides, so each sees the same neighbours
+foreach {name net} {B3 vss B4 high1 B5 low1 B6 high2 B7 low2 B8 high3 B9 low3 B10 vss} {
     set global($name) $net
-    set chopper($name) 1
+    set start($name) $chopperstart
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -49,9 +51,9 @@ proc via {layer x y} {
 
 # Record a via2 or via3 on a track, so its segment covers it
 proc tap {trackname net x} {
-    global track global group points chopper chopperstart
+    global track global group points start
     set shared [info exists global($trackname)]
-    if {[info exists chopper($trackname)] && $x < $chopperstart} {
+    if {[info exists start($trackname)] && $x < $start($trackname)} {
         set shared 0
     }
     if {$shared} {
@@ -178,17 +180,17 @@ transistor nmos xsensep 2 1 8.0 {A5 vdd} {B2 op} {A3 tail}
 transistor nmos xsenseref 4 1 10.28 {A3 tail} {B1 reference} {A4 cmgate}
 transistor nmos xsensen 2 1 12.56 {A3 tail} {B3 on} {A5 vdd}
 transistor pmos xreferencediode 4 0.5 3.5 {C2 reference} {B1 reference} vdd
-transistor pmos xcmdiode 1 1 6.6 {C3 cmgate} {B10 cmgate} vdd
+transistor pmos xcmdiode 1 1 6.6 {C3 cmgate} {B12 cmgate} vdd
 riser reference 2.5 {*}[span A2 C2] {A2 B1 C2}
 riser op 9.0 {*}[span A0 C0] {A0 B2 C0}
-riser cmgate 11.4 {*}[span A4 C3] {A4 B10 C3}
+riser cmgate 11.4 {*}[span A4 C3] {A4 B12 C3}
 riser on 12.0 {*}[span A1 C1] {A1 B3 C1}
 riser vdd 13.8 {*}[span A5 C4] {A5 C4}
 
 # Draw the chopper inverters in phase order
 set index 0
 foreach {input output trackname} {
-    p225 high1 B3  p45 low1 B4  p270 high2 B5  p90 low2 B6  p315 high3 B7  p135 low3 B8
+    p225 high1 B4  p45 low1 B5  p270 high2 B6  p90 low2 B7  p315 high3 B8  p135 low3 B9
 } {
     set group inverter$index
     set x [expr {$inverterstart + $inverterpitch * $index}]
@@ -205,8 +207,8 @@ set index 0
 foreach {side segment} {p 1 n 2 p 3 n 3 p 2 n 1} {
     set group slice$index
     set x0 [expr {$columnstart + $columnpitch * $index}]
-    set high [lindex {B3 B5 B7} [expr {$segment - 1}]]
-    set low [lindex {B4 B6 B8} [expr {$segment - 1}]]
+    set high [lindex {B4 B6 B8} [expr {$segment - 1}]]
+    set low [lindex {B5 B7 B9} [expr {$segment - 1}]]
     if {$side eq "p"} {
         set first op
         set second on
@@ -228,10 +230,10 @@ foreach {side segment} {p 1 n 2 p 3 n 3 p 2 n 1} {
     transistor nmos xswitchm$side$segment 0.5 0.5 [expr {$x0 + 7.23}] [list $secondtrack $second] [list $low low$segment] [list A2 $drain]
     transistor nmos xboost$side$segment 0.3 2 [expr {$x0 + 9.76}] [list A4 $gate] [list B2 $input] vss
 
-    transistor pmos xtop$side$segment 4 1 [expr {$x0 + 2.6}] [list C2 $drain] {B10 cmgate} vdd
+    transistor pmos xtop$side$segment 4 1 [expr {$x0 + 2.6}] [list C2 $drain] {B12 cmgate} vdd
     transistor pmos xswitchp$side$segment 2 0.5 [expr {$x0 + 6.34}] [list C2 $drain] [list $low low$segment] [list $firstupper $first]
     transistor pmos xswitchq$side$segment 2 0.5 [expr {$x0 + 8.3}] [list $secondupper $second] [list $high high$segment] [list C2 $drain]
-    transistor pmos xload$side$segment 1 2 [expr {$x0 + 10.9}] [list C3 $gate] {B9 pbias} vdd
+    transistor pmos xload$side$segment 1 2 [expr {$x0 + 10.9}] [list C3 $gate] {B11 pbias} vdd
 
     riser $input [expr {$x0 + 3.0}] 0 [expr {$track(B2) + 0.15}] {A3 B2}
     riser $drain [expr {$x0 + 4.6}] {*}[span A2 C2] {A2 C2}
@@ -243,6 +245,12 @@ foreach {side segment} {p 1 n 2 p 3 n 3 p 2 n 1} {
     via via1 $x [expr {$prowtop + 0.75}]
     rect m2 [expr {$x - 0.1}] [expr {$prowtop + 0.75}] [expr {$x + 0.1}] $track(C4)
     via via2 $x $track(C4)
+
+    # Tie the chopper shields to the substrate tap strip
+    via via1 $x [expr {$nrowbottom - 0.75}]
+    rect m2 [expr {$x - 0.1}] [expr {$nrowbottom - 0.75}] [expr {$x + 0.1}] $track(B10)
+    via via2 $x $track(B3)
+    via via2 $x $track(B10)
     incr index
 }
 
@@ -253,12 +261,12 @@ riser on [expr {$right - 0.6}] {*}[span A1 C1] {A1 C1}
 
 # Draw the full-width tracks
 foreach trackname [array names global] {
-    set start 0.3
-    if {[info exists chopper($trackname)]} {
-        set start $chopperstart
+    set first 0.3
+    if {[info exists start($trackname)]} {
+        set first $start($trackname)
     }
     set y $track($trackname)
-    rect m3 $start [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
+    rect m3 $first [expr {$y - 0.15}] [expr {$right + 0.15}] [expr {$y + 0.15}]
 }
 
 # Draw the local track segments
@@ -286,7 +294,7 @@ rect psd 0.3 [expr {$nrowbottom - 0.9}] [expr {$right + 0.3}] [expr {$nrowbottom
 rect m1 0.3 [expr {$nrowbottom - 0.9}] [expr {$right + 0.3}] [expr {$nrowbottom - 0.6}]
 
 # Draw the nwell and its tap strip over the pmos row
-rect nwell 0.0 [expr {$track(B10) + 0.4}] [expr {$right + 0.6}] [expr {$prowtop + 1.3}]
+rect nwell 0.0 [expr {$track(B12) + 0.4}] [expr {$right + 0.6}] [expr {$prowtop + 1.3}]
 box values 0.37 [expr {$prowtop + 0.67}] [expr {$right + 0.23}] [expr {$prowtop + 0.83}]
 paint nsc
 rect nsd 0.3 [expr {$prowtop + 0.6}] [expr {$right + 0.3}] [expr {$prowtop + 0.9}]
@@ -296,7 +304,7 @@ rect m1 0.3 [expr {$prowtop + 0.6}] [expr {$right + 0.3}] [expr {$prowtop + 0.9}
 set label(vss) [list m1 1.0 [expr {$nrowbottom - 0.75}]]
 set label(vdd) [list m3 1.0 $track(C4)]
 set label(nbias) [list m3 1.0 $track(B0)]
-set label(pbias) [list m3 [expr {$right - 0.3}] $track(B9)]
+set label(pbias) [list m3 [expr {$right - 0.3}] $track(B11)]
 set label(op) [list m3 1.0 $track(A0)]
 set label(on) [list m3 1.0 $track(A1)]
 set order 0

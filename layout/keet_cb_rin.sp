@@ -48,13 +48,19 @@ alter iinjectmiddle acmag=1
 ac lin 1 236k 236k
 
 * combine the two runs (plots ac1 and ac2)
-let rinouter = real(ac1.v(ip1)/(1 + ac1.i(vsensep1)))
-let rinmiddle = real(ac2.v(ip2)/(1 + ac2.i(vsensep2)))
+let zouter = ac1.v(ip1)/(1 + ac1.i(vsensep1))
+let zmiddle = ac2.v(ip2)/(1 + ac2.i(vsensep2))
+let rinouter = real(zouter)
+let rinmiddle = real(zmiddle)
+let lagouter = 1000*imag(zouter)/459e3
+let lagmiddle = 1000*imag(zmiddle)/328e3
 
 * Each slice is judged against its own segment, 459 kOhm outer and 328 kOhm middle.
 let rinpct = 100*max(rinouter/459e3, rinmiddle/328e3)
 echo "rin_outer_ohm = $&rinouter"
 echo "rin_middle_ohm = $&rinmiddle"
 echo "rin_pct = $&rinpct"
+echo "lag_outer_mrad = $&lagouter"
+echo "lag_middle_mrad = $&lagmiddle"
 .endc
 .end
