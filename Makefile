@@ -53,9 +53,9 @@ loop-clamped: rtl osdi
 # Draw the current buffer from the kit's device generators
 .PHONY: layout-cb
 signoff: layout-cb
-layout-cb: $(BUILD)/layout/keet_cb.gds
+layout-cb: build/layout/keet_cb.gds
 
-$(BUILD)/layout/keet_cb.gds: layout/keet_cb.tcl
+build/layout/keet_cb.gds: layout/keet_cb.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/keet_cb.tcl < /dev/null
 	test -s $@

@@ -6,7 +6,6 @@ cellname create keet_cb
 load keet_cb
 
 # Set the floorplan
-set pitch 0.6
 set columnpitch 13.0
 set columnstart 27.0
 set inverterstart 15.2
@@ -194,7 +193,6 @@ foreach {input output trackname} {
 } {
     set group inverter$index
     set x [expr {$inverterstart + $inverterpitch * $index}]
-    set west [expr {$x - 0.44}]
     transistor nmos xbuffer${index}n 0.5 0.5 $x [list A2 $output] [list B1 $input] vss
     transistor pmos xbuffer${index}p 1 0.5 $x [list C2 $output] [list B1 $input] vdd
     riser $output [expr {$x + 0.9}] {*}[span A2 C2] [list A2 $trackname C2]
