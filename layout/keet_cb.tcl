@@ -200,6 +200,17 @@ foreach {input output trackname} {
     incr index
 }
 
+# Shield the first input riser with a grounded metal4 strap
+# Without it the last inverter's output riser, 3.9 um away, couples 0.23 fF into ip1 and into no other input.
+set x [expr {$columnstart + 0.6}]
+set y [expr {$nrowbottom - 0.75}]
+via via1 $x $y
+via via2 $x $y
+via via3 $x $y
+rect m2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+rect m3 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+rect m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$track(B2) + 0.15}]
+
 # Draw the slices, each pair of a segment placed point-symmetric about the middle
 set index 0
 foreach {side segment} {p 1 n 2 p 3 n 3 p 2 n 1} {
