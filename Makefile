@@ -2,13 +2,15 @@
 
 PYTHON ?= python3
 IVERILOG ?= iverilog
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl osdi test pytest signoff loop loop-clamped pending clean
+.PHONY: all rtl layout osdi test pytest signoff loop loop-clamped pending clean
 
-all: rtl
+all: rtl layout
 
 # Build the controller for d_cosim
 rtl: $(BUILD)/rtl/keet_conv_cosim.vvp
@@ -17,13 +19,23 @@ $(BUILD)/rtl/keet_conv_cosim.vvp: rtl/keet_conv.sv rtl/keet_conv_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
 
+# Draw the bridge and add the rhigh implants that Magic leaves out
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: $(BUILD)/layout/keet_bridge.gds
+
+$(BUILD)/layout/keet_bridge.gds: layout/keet_bridge.tcl layout/keet_bridge_implants.py
+	mkdir -p $(dir $@)
+	rm -f $(BUILD)/layout/keet_bridge_magic.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/keet_bridge.tcl < /dev/null
+	$(KLAYOUT_PYTHON) layout/keet_bridge_implants.py $(BUILD)/layout/keet_bridge_magic.gds $@
+
 # Run the measurement tests, then sign-off on every configuration
 test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(RUN_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

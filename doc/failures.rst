@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building KEET, with its cause and the fix. Runs are named by their deck and corner. All figures here are from the schematic.
+Each entry is a failure met while building KEET, with its cause and the fix. Runs are named by their deck and corner. Figures are from the schematic unless an entry names the extracted layout.
 
 Two-step hold with a 1:10 charge-sharing ratio
 ----------------------------------------------
@@ -36,7 +36,16 @@ PSP103 evaluation takes about 70 percent of the CPU time (a profile of a 12 us l
 Bridge simulated as one rhigh per segment
 -----------------------------------------
 
-The first keet_bridge built every segment from 10 to 14 series units of rhigh, 152 devices in all, ready for a common-centroid row. Each rhigh is a compiled three-terminal model, and a 30 us loop run took 67 s against 44 s with one device per segment. The schematic now has one rhigh per segment with the summed length, which keeps the resistance and the body capacitance. The layout will draw each segment as its units, and LVS merges series resistors. Whether one long device draws the same mismatch sigma as its units was not checked.
+The first keet_bridge built every segment from 10 to 14 series units of rhigh, 152 devices in all, ready for a common-centroid row. Each rhigh is a compiled three-terminal model, and a 30 us loop run took 67 s against 44 s with one device per segment. The schematic then had one rhigh per segment with the summed length, on the assumption that this keeps the resistance and the body capacitance. It does not. Each unit carries its own two heads (178.7 ohm a unit at typical, so a 14-unit segment is 461.3 kOhm against 459.0 kOhm as one device), and the kit's model puts half of the body capacitance on each terminal of a device, where the drawn units spread it along the segment. With the drawn units in series, the typical centre (bench bridge) moves from 232.28 kHz (-1.58 percent) to 229.79 kHz (-2.63 percent), outside the 2 percent row. About -0.49 percent of this is the heads and the rest the distributed body capacitance, for which a hand figure of omega R C / 6, about 4 mrad a segment, gives about -0.6 percent. The schematic is back to one device a unit, because the extracted layout is simulated that way in any case. Whether one long device draws the same mismatch sigma as its units was not checked.
+
+Bridge centre of the drawn layout
+---------------------------------
+
+The extracted keet_bridge (signoff run signoff/keet_bridge.toml) gives -3.58 percent at typical. Of the extra -0.95 percent, about -0.76 percent comes from the capacitance on the four bridge nodes, mostly the Metal5 bottom plate of each series cap_cmim to the substrate (46.8 fF on positive_mid and on negative_mid). Turning the series capacitors over puts that plate on the top node and gives -6.00 percent, so they stay as drawn.
+
+A first layout interdigitated all twelve segments unit by unit along both rows. Every segment then spanned the whole row, its chain needed about 200 um of metal2, and the extracted centre was -5.60 percent (-5.28 percent with 0.2 um tracks, and no better with track pitches of 0.8 and 1.0 um). The drawn layout keeps the halves of each segment together, one in each row at mirrored places, and crosses between them on one track. Positive and negative crossings run over the same columns in opposite phase, and side by side they alone cost 1.4 percent (-5.00 against -3.58 percent), so the positive crossings lie above a vss track and the negative ones below it.
+
+The unit size sets the rest. Holding 32.79 kOhm a unit with its heads, the schematic centre is -2.14 percent for 0.9 um by 19.663 um, -1.45 percent for 0.7 um by 14.84 um and -0.95 percent for 0.5 um by 10.03 um (bench bridge, typical). None of these was drawn, and the narrower units raise the mismatch sigma.
 
 Bridge zero-phase frequency 7.6 percent low
 -------------------------------------------

@@ -1,0 +1,311 @@
+# KEET bridge layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out_dir [file join $root build layout]
+file mkdir $out_dir
+
+# unit and array sizes
+set unit_width 0.9
+set unit_length 19.76
+set cap_side 57.68
+set pitch 1.38
+set track_pitch 0.6
+set wire 0.2
+set head_gap 0.5
+set cap_gap 7.0
+set columns 76
+
+# segments of row A from the left edge to the centre: name, node, units a row
+# Each negative segment takes the mirror place of its positive one.
+set segments {
+    dp2 ptop 5   ip2 pmid 5   ip1 pmid 7   ip3 pmid 7   dp1 ptop 7   dp3 ptop 7
+}
+set counterpart {dp1 dn1 dp2 dn2 dp3 dn3 ip1 in1 ip2 in2 ip3 in3}
+set counterpart_node {ptop ntop pmid nmid}
+set port_order {dp1 dp2 dp3 dn1 dn2 dn3 ip1 ip2 ip3 in1 in2 in3 vss}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via {kind x y {size 0.2}} {
+    set half [expr {$size / 2.0}]
+    box values [expr {$x - $half}]um [expr {$y - $half}]um \
+        [expr {$x + $half}]um [expr {$y + $half}]um
+    units internal
+    sg13g2::${kind}_draw
+    units microns
+}
+
+proc pad {layers x y} {
+    foreach layer $layers {
+        rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    }
+}
+
+proc place {cell name x y} {
+    load $cell
+    select top cell
+    set bbox [box values]
+    load keet_bridge
+    set x1 [expr {$x + [lindex $bbox 0]}]
+    set y1 [expr {$y + [lindex $bbox 1]}]
+    box values ${x1}um ${y1}um ${x1}um ${y1}um
+    getcell $cell
+    identify $name
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    global port_order
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make [expr {[lsearch $port_order $name] + 1}]
+    select clear
+}
+
+proc column_x {k} {
+    global pitch columns
+    return [expr {($k - ($columns - 1) / 2.0) * $pitch}]
+}
+
+# generate the devices
+puts "generating rhigh $unit_width x $unit_length and cap_cmim $cap_side x $cap_side"
+set unit [magic::gencell_makecell sg13g2::rhigh w $unit_width l $unit_length \
+    bar 0 guard 0 vias 0 doports 0]
+set cap [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side doports 0]
+cellname create keet_bridge
+load keet_bridge
+box values 0 0 0 0
+
+# chain the units of every segment
+# Each segment has one half in row A and the other half in row B. Row B is row A
+# turned by 180 degrees, so the two halves sit on opposite sides of the centre and
+# the centroid of every segment falls on the centre of the block. The chain runs
+# through its half in row A towards the centre, crosses over to row B on one
+# metal2 track and runs outwards again, so only the crossing is long.
+set chains {}
+set k 0
+foreach {name node units} $segments {
+    set a_chain {}
+    for {set i 0} {$i < $units} {incr i} {lappend a_chain [expr {$k + $i}]}
+    set mirror_chain {}
+    foreach column $a_chain {lappend mirror_chain [expr {$columns - 1 - $column}]}
+    dict set chains $name [list $a_chain [lreverse $mirror_chain] $node]
+    dict set chains [dict get $counterpart $name] \
+        [list $mirror_chain [lreverse $a_chain] [dict get $counterpart_node $node]]
+    incr k $units
+}
+
+# set the floorplan
+# The 2 x 2 capacitor array is centred on the origin and the resistor block sits
+# on top of it. The positive series capacitor is top right and its shunt bottom
+# left, the negative pair takes the other diagonal, so both pairs centre on the
+# origin.
+set crossings [expr {[dict size $chains] + 1}]
+set plate_half [expr {$cap_side / 2.0 + 0.6}]
+set cap_offset [expr {$plate_half + $cap_gap / 2.0}]
+set array_top [expr {$cap_offset + $plate_half}]
+set pad_inner [expr {$unit_length / 2.0 + 0.095}]
+set pad_outer [expr {$unit_length / 2.0 + 0.385}]
+set pad_mid [expr {($pad_inner + $pad_outer) / 2.0}]
+set bus_y(top) [expr {$array_top + 3.5}]
+set bus_y(mid) [expr {$bus_y(top) + $track_pitch}]
+set row_y(b) [expr {$bus_y(mid) + $head_gap + $pad_outer}]
+set track_base [expr {$row_y(b) + $pad_outer + $head_gap}]
+set row_y(a) [expr {$track_base + ($crossings - 1) * $track_pitch + $head_gap + $pad_outer}]
+set top_edge [expr {$row_y(a) + $pad_outer + 0.6}]
+
+proc head_y {row side} {
+    global row_y pad_mid
+    return [expr {$row_y($row) + ($side eq "top" ? $pad_mid : -$pad_mid)}]
+}
+
+# draw a vertical wire from a head to a height
+proc stub {layer row side k y} {
+    global wire
+    set x [column_x $k]
+    set y0 [head_y $row $side]
+    set half [expr {$wire / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y) - $half}] \
+        [expr {$x + $half}] [expr {max($y0, $y) + $half}]
+}
+
+# join two neighbouring heads on metal1
+proc jumper {row side k1 k2} {
+    global pad_inner pad_outer row_y
+    set x1 [expr {[column_x [expr {min($k1, $k2)}]] - 0.43}]
+    set x2 [expr {[column_x [expr {max($k1, $k2)}]] + 0.43}]
+    if {$side eq "top"} {
+        rect m1 $x1 [expr {$row_y($row) + $pad_inner}] $x2 [expr {$row_y($row) + $pad_outer}]
+    } else {
+        rect m1 $x1 [expr {$row_y($row) - $pad_outer}] $x2 [expr {$row_y($row) - $pad_inner}]
+    }
+}
+
+# place the units and join each half
+# A half of odd length enters at its top head and leaves at its bottom head.
+puts "placing [expr {2 * $columns + 4}] rhigh units in two rows"
+foreach {name chain} $chains {
+    lassign $chain a_chain b_chain node
+    foreach row {a b} half [list $a_chain $b_chain] {
+        set i 1
+        foreach k $half {
+            place $unit ${name}_$row$i [column_x $k] $row_y($row)
+            if {$i < [llength $half]} {
+                set side [expr {$i % 2 ? "bottom" : "top"}]
+                jumper $row $side $k [lindex $half $i]
+            }
+            incr i
+        }
+    }
+}
+foreach row {a b} {
+    place $unit dummy_${row}_left [column_x -1] $row_y($row)
+    place $unit dummy_${row}_right [column_x $columns] $row_y($row)
+}
+
+# cross from row A to row B
+# Positive crossings take the upper tracks and negative ones the lower tracks,
+# with a vss track between, because a positive crossing and its negative mirror
+# span the same columns in opposite phase. The row A end comes down on metal1 and
+# the row B start goes up on metal3, since the two mirrors meet in one column.
+set order {}
+foreach group {p n} {
+    set by_length {}
+    foreach {name chain} $chains {
+        if {[string index $name 1] ne $group} continue
+        lassign $chain a_chain b_chain node
+        lappend by_length [list [expr {abs([lindex $a_chain end] - [lindex $b_chain 0])}] $name]
+    }
+    foreach entry [lsort -integer -decreasing -index 0 $by_length] {lappend order [lindex $entry 1]}
+    if {$group eq "p"} {lappend order vss}
+}
+set track 0
+foreach name [lreverse $order] {
+    set y [expr {$track_base + $track * $track_pitch}]
+    incr track
+    if {$name eq "vss"} {
+        set shield_y $y
+        continue
+    }
+    lassign [dict get $chains $name] a_chain b_chain node
+    set k_a [lindex $a_chain end]
+    set k_b [lindex $b_chain 0]
+    stub m1 a bottom $k_a $y
+    via via1 [column_x $k_a] $y
+    via via1 [column_x $k_b] [head_y b top]
+    via via2 [column_x $k_b] [head_y b top]
+    pad m2 [column_x $k_b] [head_y b top]
+    stub m3 b top $k_b $y
+    via via2 [column_x $k_b] $y
+    rect m2 [expr {min([column_x $k_a], [column_x $k_b]) - 0.15}] [expr {$y - $wire / 2.0}] \
+        [expr {max([column_x $k_a], [column_x $k_b]) + 0.15}] [expr {$y + $wire / 2.0}]
+}
+
+# bring out the ports and the node ends
+set bus_reach {}
+foreach {name chain} $chains {
+    lassign $chain a_chain b_chain node
+    set k_port [lindex $a_chain 0]
+    stub m1 a top $k_port $top_edge
+    pin $name m1 [expr {[column_x $k_port] - $wire / 2.0}] [expr {$top_edge - 0.3}] \
+        [expr {[column_x $k_port] + $wire / 2.0}] [expr {$top_edge + $wire / 2.0}]
+    set k_end [lindex $b_chain end]
+    set y $bus_y([string range $node 1 end])
+    stub m1 b bottom $k_end $y
+    via via1 [column_x $k_end] $y
+    dict lappend bus_reach $node [column_x $k_end]
+}
+
+# run the node buses to the capacitor drops
+# Each positive node drops onto the top right (positive series) capacitor, each
+# negative node onto the top left one.
+set drop_x {ptop 28.0 pmid 22.0 ntop -28.0 nmid -22.0}
+foreach node {ptop pmid ntop nmid} {
+    set y $bus_y([string range $node 1 end])
+    set x_drop [dict get $drop_x $node]
+    set reach [concat [dict get $bus_reach $node] $x_drop]
+    rect m2 [expr {[tcl::mathfunc::min {*}$reach] - 0.15}] [expr {$y - $wire / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$reach] + 0.15}] [expr {$y + $wire / 2.0}]
+    via via2 $x_drop $y
+    if {[string match *mid $node]} {
+        set y_via [expr {$array_top + 0.5}]
+        rect m5 [expr {$x_drop - 0.3}] [expr {$array_top - 0.4}] \
+            [expr {$x_drop + 0.3}] [expr {$y_via + 0.2}]
+    } else {
+        set y_via [expr {$array_top + 1.9}]
+        via via5 $x_drop $y_via 0.62
+        rect m6 [expr {$x_drop - 0.82}] [expr {$array_top - 2.0}] \
+            [expr {$x_drop + 0.82}] [expr {$y_via + 0.63}]
+    }
+    rect m3 [expr {$x_drop - 0.15}] [expr {$y_via - 0.15}] \
+        [expr {$x_drop + 0.15}] [expr {$y + 0.15}]
+    via via3 $x_drop $y_via
+    via via4 $x_drop $y_via
+    pad m4 $x_drop $y_via
+}
+
+# place the capacitors
+puts "placing the capacitor array"
+place $cap negative_series [expr {-$cap_offset}] $cap_offset
+place $cap positive_series $cap_offset $cap_offset
+place $cap positive_shunt [expr {-$cap_offset}] [expr {-$cap_offset}]
+place $cap negative_shunt $cap_offset [expr {-$cap_offset}]
+
+# join each series bottom plate to the top plate of its shunt across the centre
+# Each link drops from a Metal5 tab of the series bottom plate to TopMetal1, one
+# above the centre line and one below it, so the two cross on different layers.
+set inner [expr {$cap_gap / 2.0}]
+foreach sign {-1 1} {
+    set x_tab [expr {$sign * ($inner - 0.75)}]
+    set y_via [expr {-$sign * 1.72}]
+    rect m5 [expr {min($sign * $inner, $sign * ($inner - 1.5))}] [expr {$y_via - 0.41}] \
+        [expr {max($sign * $inner, $sign * ($inner - 1.5))}] [expr {$inner + 1.5}]
+    via via5 $x_tab $y_via 0.62
+    set x_far [expr {-$sign * 7.14}]
+    set x_near [expr {-$sign * 5.5}]
+    rect m6 [expr {min($x_tab + $sign * 0.85, $x_far)}] [expr {$y_via - 0.82}] \
+        [expr {max($x_tab + $sign * 0.85, $x_far)}] [expr {$y_via + 0.82}]
+    rect m6 [expr {min($x_near, $x_far)}] [expr {-$inner - 2.0}] \
+        [expr {max($x_near, $x_far)}] $y_via
+}
+
+# tie the substrate and the dummies to vss
+set strip_x [expr {[column_x $columns] + 0.45 + 1.2 + 0.25}]
+set vss_x [expr {$cap_offset + $plate_half + 1.5}]
+set vss_y [expr {$row_y(b) + 5.0}]
+foreach sign {-1 1} {
+    set x [expr {$sign * $strip_x}]
+    set y1 [expr {$row_y(b) - $pad_outer - 0.2}]
+    set y2 [expr {$row_y(a) + $pad_outer + 0.2}]
+    rect psd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
+    rect psc [expr {$x - 0.18}] [expr {$y1 + 0.07}] [expr {$x + 0.18}] [expr {$y2 - 0.07}]
+    set k [expr {$sign < 0 ? -1 : $columns}]
+    foreach row {a b} {
+        foreach side {top bottom} {
+            set y [head_y $row $side]
+            rect m1 [expr {min($x, [column_x $k])}] [expr {$y - 0.145}] \
+                [expr {max($x, [column_x $k])}] [expr {$y + 0.145}]
+        }
+    }
+    rect m2 [expr {min($x, -$x) - 0.15}] [expr {$shield_y - $wire / 2.0}] \
+        [expr {max($x, -$x) + 0.15}] [expr {$shield_y + $wire / 2.0}]
+    via via1 $x $shield_y
+    set xs [expr {$sign * $vss_x}]
+    rect m1 [expr {min($x, $xs) - 0.2}] [expr {$vss_y - 0.2}] [expr {max($x, $xs) + 0.2}] [expr {$vss_y + 0.2}]
+    foreach kind {via1 via2 via3 via4} {via $kind $xs $vss_y}
+    pad {m2 m3 m4} $xs $vss_y
+    rect m5 [expr {$xs - 0.5}] [expr {-$cap_offset - 8.0}] [expr {$xs + 0.5}] [expr {$vss_y + 0.2}]
+    rect m5 [expr {min($xs, $sign * ($cap_offset + $plate_half - 0.5))}] [expr {-$cap_offset - 8.0}] \
+        [expr {max($xs, $sign * ($cap_offset + $plate_half - 0.5))}] [expr {-$cap_offset + 8.0}]
+}
+pin vss m1 [expr {-$strip_x - 0.18}] [expr {$vss_y - 0.2}] [expr {-$strip_x + 0.18}] [expr {$vss_y + 0.2}]
+
+# write the layout
+select top cell
+puts "bounding box: [box values]"
+puts "writing [file join $out_dir keet_bridge_magic.gds]"
+gds write [file join $out_dir keet_bridge_magic.gds]
+quit -noprompt

@@ -14,7 +14,7 @@ KEET is a resistor-based temperature sensor IP for IHP SG13G2 (sg13_lv devices, 
   +---------------------------------------------------------------------------------------------+
 ```
 
-Every block is a hand-written transistor schematic (no layout is drawn yet). The loop locks at typical on the kit's models, and the block rows hold at every corner. The state of each row is in the table below and in `signoff/pending`.
+Every block is a hand-written transistor schematic, and keet_bridge also has a drawn layout (see Bridge layout). The loop locks at typical on the kit's models, and the block rows hold at every corner. The state of each row is in the table below and in `signoff/pending`.
 
 ## Results
 
@@ -34,7 +34,7 @@ Every figure below is from the schematic. The block rows come from the CI run of
 | integrator stability | at least 45 deg | 72.6 deg | 76.6 deg | 71.3 deg | met |
 | buffer stability | at least 45 deg | 56.6 deg | 57.9 deg | 58.3 deg | met |
 | bias start-up (1 us ramp, 1 ms ramp) | at most 10 us | 0.109 us, 0 us | 0.311 us, 0 us | 0.015 us, 0 us | met |
-| bridge centre (project row) | within 2 % of 236 kHz | 232.28 kHz, -1.58 % | | | met |
+| bridge centre (project row) | within 2 % of 236 kHz | 229.79 kHz, -2.63 % with the units in series (signoff sim, after commit 03e425d); -3.58 % extracted | | | missed |
 | detector gain and sign (project row) | above 0 | 1.10 uA | 0.69 uA | 2.03 uA | met |
 | loop gain per drive period (project row) | 0.3 to 1.0 | 0.635 | 0.610 | 0.596 | met |
 | model agreement | at most 0.5 % | not built | not built | not built | pending |
@@ -64,6 +64,22 @@ Run the measurement tests and the whole sign-off, and print the open items:
 
 Where a deck stops with 'timestep too small' at a corner, `make loop-clamped CORNER=NAME` runs the same loop bench outside signoff with the kit's PSP103 and R3-CMC behind a Newton clamp (tools/osdi_clamp.c). It stands in for the signoff run as a diagnostic and is not a sign-off.
 
+## Bridge layout
+
+![keet_bridge](doc/keet_bridge.png)
+
+keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim generators, and `make layout` writes build/layout/keet_bridge.gds. The 152 rhigh units of 0.9 um by 19.76 um lie in two rows of 76 with a dummy at each end, tied to vss with the substrate. Each segment has half its units in each row, and row B is row A turned by 180 degrees, so every segment has its centroid on the centre of the block. The four 5 pF capacitors form a 2 x 2 array below, with the positive series capacitor top right and its shunt bottom left, and the negative pair on the other diagonal. Ports are labelled on Metal1 at the top edge (vss on the left substrate strip). Magic writes rhigh without nSD and EXTBlock, so layout/keet_bridge_implants.py adds both over the rhigh rows.
+
+| figure (signoff run signoff/keet_bridge.toml) | value |
+|---|---|
+| DRC (kit deck) | no violation |
+| LVS | 156 devices and 13 ports match |
+| area | 23,089 um2 (128.76 um by 179.32 um) |
+| wiring capacitance | 722.9 fF, of which about 460 fF sits on the rhigh body nodes that Magic extracts floating |
+| typical centre, extracted | -3.58 % (at least -2 and at most 2), missed |
+
+To redraw the picture, run `$PYTHON_EXE layout/keet_bridge_png.py` after `make layout`.
+
 ## Layout of the repository
 
 | path | contents |
@@ -74,7 +90,8 @@ Where a deck stops with 'timestep too small' at a corner, `make loop-clamped COR
 | measure/ | the Python measurements that the benches call as their post step |
 | tests/ | pytest cases of the measurements, with their hand-written inputs in tests/cases/ |
 | tools/ | the Newton clamp for the kit's compiled models (a diagnostic) and the clamped loop run |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl script of the bridge, its implant step and its picture script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review and the design failures |
 
 ## Conversion controller
