@@ -5,10 +5,10 @@ set out_dir [file join $root build layout]
 file mkdir $out_dir
 
 # unit and array sizes
-set unit_width 0.9
-set unit_length 19.76
+set unit_width 0.5
+set unit_length 10.03
 set cap_side 57.68
-set pitch 1.38
+set pitch 0.98
 set track_pitch 0.6
 set wire 0.2
 set head_gap 0.5
@@ -134,9 +134,10 @@ proc stub {layer row side k y} {
 
 # join two neighbouring heads on metal1
 proc jumper {row side k1 k2} {
-    global pad_inner pad_outer row_y
-    set x1 [expr {[column_x [expr {min($k1, $k2)}]] - 0.43}]
-    set x2 [expr {[column_x [expr {max($k1, $k2)}]] + 0.43}]
+    global pad_inner pad_outer row_y unit_width
+    set half [expr {$unit_width / 2.0 - 0.02}]
+    set x1 [expr {[column_x [expr {min($k1, $k2)}]] - $half}]
+    set x2 [expr {[column_x [expr {max($k1, $k2)}]] + $half}]
     if {$side eq "top"} {
         rect m1 $x1 [expr {$row_y($row) + $pad_inner}] $x2 [expr {$row_y($row) + $pad_outer}]
     } else {
@@ -273,9 +274,9 @@ foreach sign {-1 1} {
 }
 
 # tie the substrate and the dummies to vss
-set strip_x [expr {[column_x $columns] + 0.45 + 1.2 + 0.25}]
+set strip_x [expr {[column_x $columns] + $unit_width / 2.0 + 1.45}]
 set vss_x [expr {$cap_offset + $plate_half + 1.5}]
-set vss_y [expr {$row_y(b) + 5.0}]
+set vss_y $row_y(b)
 foreach sign {-1 1} {
     set x [expr {$sign * $strip_x}]
     set y1 [expr {$row_y(b) - $pad_outer - 0.2}]

@@ -5,34 +5,34 @@
 * own two heads, and is simulated the same way. One long device would hide 13 pairs of
 * heads (0.5 percent of resistance) and lump the body capacitance at its two ends.
 .subckt keet_bridge_outer first last vss
-xunit1 first n1 vss rhigh w=0.9u l=19.76u
-xunit2 n1 n2 vss rhigh w=0.9u l=19.76u
-xunit3 n2 n3 vss rhigh w=0.9u l=19.76u
-xunit4 n3 n4 vss rhigh w=0.9u l=19.76u
-xunit5 n4 n5 vss rhigh w=0.9u l=19.76u
-xunit6 n5 n6 vss rhigh w=0.9u l=19.76u
-xunit7 n6 n7 vss rhigh w=0.9u l=19.76u
-xunit8 n7 n8 vss rhigh w=0.9u l=19.76u
-xunit9 n8 n9 vss rhigh w=0.9u l=19.76u
-xunit10 n9 n10 vss rhigh w=0.9u l=19.76u
-xunit11 n10 n11 vss rhigh w=0.9u l=19.76u
-xunit12 n11 n12 vss rhigh w=0.9u l=19.76u
-xunit13 n12 n13 vss rhigh w=0.9u l=19.76u
-xunit14 n13 last vss rhigh w=0.9u l=19.76u
+xunit1 first n1 vss rhigh w=0.5u l=10.03u
+xunit2 n1 n2 vss rhigh w=0.5u l=10.03u
+xunit3 n2 n3 vss rhigh w=0.5u l=10.03u
+xunit4 n3 n4 vss rhigh w=0.5u l=10.03u
+xunit5 n4 n5 vss rhigh w=0.5u l=10.03u
+xunit6 n5 n6 vss rhigh w=0.5u l=10.03u
+xunit7 n6 n7 vss rhigh w=0.5u l=10.03u
+xunit8 n7 n8 vss rhigh w=0.5u l=10.03u
+xunit9 n8 n9 vss rhigh w=0.5u l=10.03u
+xunit10 n9 n10 vss rhigh w=0.5u l=10.03u
+xunit11 n10 n11 vss rhigh w=0.5u l=10.03u
+xunit12 n11 n12 vss rhigh w=0.5u l=10.03u
+xunit13 n12 n13 vss rhigh w=0.5u l=10.03u
+xunit14 n13 last vss rhigh w=0.5u l=10.03u
 .ends keet_bridge_outer
 
 * middle segment, 10 units
 .subckt keet_bridge_middle first last vss
-xunit1 first n1 vss rhigh w=0.9u l=19.76u
-xunit2 n1 n2 vss rhigh w=0.9u l=19.76u
-xunit3 n2 n3 vss rhigh w=0.9u l=19.76u
-xunit4 n3 n4 vss rhigh w=0.9u l=19.76u
-xunit5 n4 n5 vss rhigh w=0.9u l=19.76u
-xunit6 n5 n6 vss rhigh w=0.9u l=19.76u
-xunit7 n6 n7 vss rhigh w=0.9u l=19.76u
-xunit8 n7 n8 vss rhigh w=0.9u l=19.76u
-xunit9 n8 n9 vss rhigh w=0.9u l=19.76u
-xunit10 n9 last vss rhigh w=0.9u l=19.76u
+xunit1 first n1 vss rhigh w=0.5u l=10.03u
+xunit2 n1 n2 vss rhigh w=0.5u l=10.03u
+xunit3 n2 n3 vss rhigh w=0.5u l=10.03u
+xunit4 n3 n4 vss rhigh w=0.5u l=10.03u
+xunit5 n4 n5 vss rhigh w=0.5u l=10.03u
+xunit6 n5 n6 vss rhigh w=0.5u l=10.03u
+xunit7 n6 n7 vss rhigh w=0.5u l=10.03u
+xunit8 n7 n8 vss rhigh w=0.5u l=10.03u
+xunit9 n8 n9 vss rhigh w=0.5u l=10.03u
+xunit10 n9 last vss rhigh w=0.5u l=10.03u
 .ends keet_bridge_middle
 
 .subckt keet_bridge dp1 dp2 dp3 dn1 dn2 dn3 ip1 ip2 ip3 in1 in2 in3 vss
