@@ -47,6 +47,10 @@ A first layout interdigitated all twelve segments unit by unit along both rows. 
 
 The unit size sets the rest. Holding 32.79 kOhm a unit with its heads, the schematic centre is -2.14 percent for 0.9 um by 19.663 um, -1.45 percent for 0.7 um by 14.84 um and -0.95 percent for 0.5 um by 10.03 um (bench bridge, typical). None of these was drawn, and the narrower units raise the mismatch sigma.
 
+A third attempt drew the units 0.5 um by 10.03 um in the same floorplan. It gave -0.95 percent on the schematic and -1.84 percent extracted, inside the row, but it doubles the bridge's mismatch sigma (0.256 against 0.132 percent at 0.9 um, 30 seeds of .ac of the bridge with its drive on res_typ_mismatch), which would take the lock-error sigma to about 0.3 percent. Of its extra -0.89 percent, the mid nodes take -0.55, the top nodes -0.28 and the chain nodes -0.16 percent.
+
+The drawn layout keeps 0.9 um, at 19.66 um a unit so that each unit holds 32.79 kOhm with its heads, and puts each half segment in an n-well of its own, tapped on its outer side and tied to the segment's port (its drive input or its buffer input). The body capacitance of the units then goes to a driven node instead of the substrate, where it leads rather than lags. The schematic centre moves from -2.13 to +0.95 percent and the extracted one is +0.38 percent. The two wells of a segment join on a track of their own. With these tracks in chain order, a dn2 track ran beside an ip2 track (13.3 fF), fed the negative drive straight into a positive buffer input and gave -0.48 percent, so the detector wells and the drive wells lie in two groups, each followed by a vss track. Because every well must hold its units together, the units of a segment cannot be interdigitated one by one. The well junctions load the drive and buffer ports, and Magic does not extract them.
+
 Bridge zero-phase frequency 7.6 percent low
 -------------------------------------------
 

@@ -5,10 +5,10 @@ set out_dir [file join $root build layout]
 file mkdir $out_dir
 
 # unit and array sizes
-set unit_width 0.5
-set unit_length 10.03
+set unit_width 0.9
+set unit_length 19.66
 set cap_side 57.68
-set pitch 0.98
+set pitch 1.38
 set track_pitch 0.6
 set wire 0.2
 set head_gap 0.5
@@ -66,9 +66,33 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 proc column_x {k} {
-    global pitch columns
-    return [expr {($k - ($columns - 1) / 2.0) * $pitch}]
+    global column_pos
+    return $column_pos($k)
 }
+
+# set the columns
+# Every half segment lies in an n-well of its own, tapped on its outer side and
+# tied to the segment's port, so the columns step wider at each well edge. The
+# wells are 1.8 um apart because neighbouring wells are on different nets.
+set salblock_half [expr {$unit_width / 2.0 + 0.2}]
+set tap_offset [expr {$salblock_half + 0.55}]
+set well_outer [expr {$tap_offset + 0.55}]
+set well_inner [expr {$salblock_half + 0.35}]
+set well_space 1.8
+set group_start {}
+set k 0
+foreach {name node units} $segments {
+    lappend group_start $k
+    incr k $units
+}
+set x [expr {-$well_inner - $well_space / 2.0}]
+for {set k [expr {$columns / 2 - 1}]} {$k >= 0} {incr k -1} {
+    set column_pos($k) $x
+    set column_pos([expr {$columns - 1 - $k}]) [expr {-$x}]
+    set x [expr {$x - ($k in $group_start ? $well_outer + $well_space + $well_inner : $pitch)}]
+}
+set column_pos(-1) [expr {$column_pos(0) - $well_outer - 0.6 - $salblock_half}]
+set column_pos($columns) [expr {-$column_pos(-1)}]
 
 # generate the devices
 puts "generating rhigh $unit_width x $unit_length and cap_cmim $cap_side x $cap_side"
@@ -103,7 +127,7 @@ foreach {name node units} $segments {
 # on top of it. The positive series capacitor is top right and its shunt bottom
 # left, the negative pair takes the other diagonal, so both pairs centre on the
 # origin.
-set crossings [expr {[dict size $chains] + 1}]
+set tracks [expr {2 * [dict size $chains] + 3}]
 set plate_half [expr {$cap_side / 2.0 + 0.6}]
 set cap_offset [expr {$plate_half + $cap_gap / 2.0}]
 set array_top [expr {$cap_offset + $plate_half}]
@@ -114,7 +138,7 @@ set bus_y(top) [expr {$array_top + 3.5}]
 set bus_y(mid) [expr {$bus_y(top) + $track_pitch}]
 set row_y(b) [expr {$bus_y(mid) + $head_gap + $pad_outer}]
 set track_base [expr {$row_y(b) + $pad_outer + $head_gap}]
-set row_y(a) [expr {$track_base + ($crossings - 1) * $track_pitch + $head_gap + $pad_outer}]
+set row_y(a) [expr {$track_base + ($tracks - 1) * $track_pitch + $head_gap + $pad_outer}]
 set top_edge [expr {$row_y(a) + $pad_outer + 0.6}]
 
 proc head_y {row side} {
@@ -167,6 +191,64 @@ foreach row {a b} {
     place $unit dummy_${row}_right [column_x $columns] $row_y($row)
 }
 
+# draw the wells and their taps
+# Each well takes the segment's port, so the body capacitance of the units goes to
+# a driven node instead of the substrate.
+set well_half [expr {$unit_length / 2.0 + 0.96}]
+set well_taps {}
+foreach {name chain} $chains {
+    lassign $chain a_chain b_chain node
+    set taps {}
+    foreach row {a b} half [list $a_chain $b_chain] {
+        set xs {}
+        foreach k $half {lappend xs [column_x $k]}
+        set sign [expr {[lindex $xs 0] < 0 ? -1 : 1}]
+        set outer [expr {$sign * [tcl::mathfunc::max {*}[lmap x $xs {expr {abs($x)}}]]}]
+        set inner [expr {$sign * [tcl::mathfunc::min {*}[lmap x $xs {expr {abs($x)}}]]}]
+        set x_tap [expr {$outer + $sign * $tap_offset}]
+        set x1 [expr {$outer + $sign * $well_outer}]
+        set x2 [expr {$inner - $sign * $well_inner}]
+        rect nwell [expr {min($x1, $x2)}] [expr {$row_y($row) - $well_half}] \
+            [expr {max($x1, $x2)}] [expr {$row_y($row) + $well_half}]
+        set y1 [expr {$row_y($row) - $unit_length / 2.0}]
+        set y2 [expr {$row_y($row) + $unit_length / 2.0}]
+        rect nsd [expr {$x_tap - 0.25}] $y1 [expr {$x_tap + 0.25}] $y2
+        rect nsc [expr {$x_tap - 0.18}] [expr {$y1 + 0.07}] [expr {$x_tap + 0.18}] [expr {$y2 - 0.07}]
+        lappend taps $x_tap
+    }
+    dict set well_taps $name $taps
+    set x_port [column_x [lindex $a_chain 0]]
+    rect m1 [expr {min([lindex $taps 0], $x_port) - 0.1}] [expr {$top_edge - 0.3}] \
+        [expr {max([lindex $taps 0], $x_port) + 0.1}] [expr {$top_edge + $wire / 2.0}]
+}
+
+# join the two wells of every segment
+# Detector wells take the lowest tracks and drive wells the next ones, with a vss
+# track after each group, because a drive track beside a detector track of the
+# other side feeds the drive straight into the buffer input. Row A taps come down
+# on metal1 and row B taps go up on metal3.
+set shields {}
+set track 0
+foreach group {i d} {
+    foreach name [lsort [dict keys $well_taps $group*]] {
+        lassign [dict get $well_taps $name] x_a x_b
+        set y [expr {$track_base + $track * $track_pitch}]
+        incr track
+        rect m1 [expr {$x_a - 0.1}] [expr {$y - 0.1}] [expr {$x_a + 0.1}] [expr {$top_edge + $wire / 2.0}]
+        via via1 $x_a $y
+        set y_b [expr {$row_y(b) + $unit_length / 2.0 - 0.3}]
+        via via1 $x_b $y_b
+        via via2 $x_b $y_b
+        pad m2 $x_b $y_b
+        rect m3 [expr {$x_b - 0.15}] [expr {$y_b - 0.15}] [expr {$x_b + 0.15}] [expr {$y + 0.15}]
+        via via2 $x_b $y
+        rect m2 [expr {min($x_a, $x_b) - 0.15}] [expr {$y - $wire / 2.0}] \
+            [expr {max($x_a, $x_b) + 0.15}] [expr {$y + $wire / 2.0}]
+    }
+    lappend shields [expr {$track_base + $track * $track_pitch}]
+    incr track
+}
+
 # cross from row A to row B
 # Positive crossings take the upper tracks and negative ones the lower tracks,
 # with a vss track between, because a positive crossing and its negative mirror
@@ -183,12 +265,11 @@ foreach group {p n} {
     foreach entry [lsort -integer -decreasing -index 0 $by_length] {lappend order [lindex $entry 1]}
     if {$group eq "p"} {lappend order vss}
 }
-set track 0
 foreach name [lreverse $order] {
     set y [expr {$track_base + $track * $track_pitch}]
     incr track
     if {$name eq "vss"} {
-        set shield_y $y
+        lappend shields $y
         continue
     }
     lassign [dict get $chains $name] a_chain b_chain node
@@ -275,7 +356,7 @@ foreach sign {-1 1} {
 
 # tie the substrate and the dummies to vss
 set strip_x [expr {[column_x $columns] + $unit_width / 2.0 + 1.45}]
-set vss_x [expr {$cap_offset + $plate_half + 1.5}]
+set vss_x [expr {max($cap_offset + $plate_half + 1.5, $strip_x)}]
 set vss_y $row_y(b)
 foreach sign {-1 1} {
     set x [expr {$sign * $strip_x}]
@@ -291,9 +372,11 @@ foreach sign {-1 1} {
                 [expr {max($x, [column_x $k])}] [expr {$y + 0.145}]
         }
     }
-    rect m2 [expr {min($x, -$x) - 0.15}] [expr {$shield_y - $wire / 2.0}] \
-        [expr {max($x, -$x) + 0.15}] [expr {$shield_y + $wire / 2.0}]
-    via via1 $x $shield_y
+    foreach shield_y $shields {
+        rect m2 [expr {min($x, -$x) - 0.15}] [expr {$shield_y - $wire / 2.0}] \
+            [expr {max($x, -$x) + 0.15}] [expr {$shield_y + $wire / 2.0}]
+        via via1 $x $shield_y
+    }
     set xs [expr {$sign * $vss_x}]
     rect m1 [expr {min($x, $xs) - 0.2}] [expr {$vss_y - 0.2}] [expr {max($x, $xs) + 0.2}] [expr {$vss_y + 0.2}]
     foreach kind {via1 via2 via3 via4} {via $kind $xs $vss_y}

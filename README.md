@@ -34,7 +34,7 @@ Every figure below is from the schematic. The block rows come from the CI run of
 | integrator stability | at least 45 deg | 72.6 deg | 76.6 deg | 71.3 deg | met |
 | buffer stability | at least 45 deg | 56.6 deg | 57.9 deg | 58.3 deg | met |
 | bias start-up (1 us ramp, 1 ms ramp) | at most 10 us | 0.109 us, 0 us | 0.311 us, 0 us | 0.015 us, 0 us | met |
-| bridge centre (project row) | within 2 % of 236 kHz | 229.79 kHz, -2.63 % with the units in series (signoff sim, after commit 03e425d); -3.58 % extracted | | | missed |
+| bridge centre (project row) | within 2 % of 236 kHz | 238.25 kHz, +0.95 % with the units in series and their wells on the ports (signoff sim); +0.38 % extracted | | | met |
 | detector gain and sign (project row) | above 0 | 1.10 uA | 0.69 uA | 2.03 uA | met |
 | loop gain per drive period (project row) | 0.3 to 1.0 | 0.635 | 0.610 | 0.596 | met |
 | model agreement | at most 0.5 % | not built | not built | not built | pending |
@@ -68,15 +68,16 @@ Where a deck stops with 'timestep too small' at a corner, `make loop-clamped COR
 
 ![keet_bridge](doc/keet_bridge.png)
 
-keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim generators, and `make layout` writes build/layout/keet_bridge.gds. The 152 rhigh units of 0.9 um by 19.76 um lie in two rows of 76 with a dummy at each end, tied to vss with the substrate. Each segment has half its units in each row, and row B is row A turned by 180 degrees, so every segment has its centroid on the centre of the block. The four 5 pF capacitors form a 2 x 2 array below, with the positive series capacitor top right and its shunt bottom left, and the negative pair on the other diagonal. Ports are labelled on Metal1 at the top edge (vss on the left substrate strip). Magic writes rhigh without nSD and EXTBlock, so layout/keet_bridge_implants.py adds both over the rhigh rows.
+keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim generators, and `make layout` writes build/layout/keet_bridge.gds. The 152 rhigh units of 0.9 um by 19.66 um lie in two rows of 76 with a dummy at each end, tied to vss with the substrate. Each segment has half its units in each row, and row B is row A turned by 180 degrees, so every segment has its centroid on the centre of the block. Each half segment sits in an n-well of its own, tapped on its outer side and tied to the segment's port, so the body capacitance of the units goes to the drive or buffer port instead of the substrate. The four 5 pF capacitors form a 2 x 2 array below, with the positive series capacitor top right and its shunt bottom left, and the negative pair on the other diagonal. Ports are labelled on Metal1 at the top edge (vss on the left substrate strip). Magic writes rhigh without nSD and EXTBlock, so layout/keet_bridge_implants.py adds both over the rhigh rows.
 
 | figure (signoff run signoff/keet_bridge.toml) | value |
 |---|---|
 | DRC (kit deck) | no violation |
 | LVS | 156 devices and 13 ports match |
-| area | 23,089 um2 (128.76 um by 179.32 um) |
-| wiring capacitance | 722.9 fF, of which about 460 fF sits on the rhigh body nodes that Magic extracts floating |
-| typical centre, extracted | -3.58 % (at least -2 and at most 2), missed |
+| area | 27,832 um2 (148.42 um by 187.52 um) |
+| rhigh devices | 152 in the schematic, 156 extracted (with the 4 dummies) |
+| wiring capacitance | 919.2 fF |
+| typical centre, extracted | +0.38 % (at least -2 and at most 2), met |
 
 To redraw the picture, run `$PYTHON_EXE layout/keet_bridge_png.py` after `make layout`.
 
