@@ -19,15 +19,23 @@ $(BUILD)/rtl/keet_conv_cosim.vvp: rtl/keet_conv.sv rtl/keet_conv_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
 
-# Draw the bridge and add the rhigh implants that Magic leaves out
+# Draw the bridge and the current buffer from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: $(BUILD)/layout/keet_bridge.gds
+layout: $(BUILD)/layout/keet_bridge.gds $(BUILD)/layout/keet_cb.gds
 
+# Magic leaves the rhigh implants out, so a KLayout step adds them
 $(BUILD)/layout/keet_bridge.gds: layout/keet_bridge.tcl layout/keet_bridge_implants.py
 	mkdir -p $(dir $@)
 	rm -f $(BUILD)/layout/keet_bridge_magic.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/keet_bridge.tcl < /dev/null
 	$(KLAYOUT_PYTHON) layout/keet_bridge_implants.py $(BUILD)/layout/keet_bridge_magic.gds $@
+
+# Magic in batch mode exits 0 after a script error, so check that the GDS was written
+$(BUILD)/layout/keet_cb.gds: layout/keet_cb.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/keet_cb.tcl < /dev/null
+	test -s $@
 
 # Run the measurement tests, then sign-off on every configuration
 test: pytest signoff pending
@@ -46,7 +54,7 @@ pending:
 	@cat signoff/pending
 
 # Run the loop bench at typical through signoff
-loop: rtl
+loop: rtl layout
 	signoff sim signoff/keet.toml loop --corner tt_1v20_27C
 
 # Build the kit's PSP103 and R3-CMC behind the Newton clamp
@@ -61,16 +69,6 @@ $(BUILD)/osdi/%_clamp.osdi: tools/osdi_clamp.c
 CORNER ?= tt_1v20_27C
 loop-clamped: rtl osdi
 	$(PYTHON) tools/loop_clamped.py $(CORNER)
-
-# Draw the current buffer from the kit's device generators
-.PHONY: layout-cb
-signoff: layout-cb
-layout-cb: build/layout/keet_cb.gds
-
-build/layout/keet_cb.gds: layout/keet_cb.tcl
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/keet_cb.tcl < /dev/null
-	test -s $@
 
 clean:
 	rm -rf $(BUILD)

@@ -36,7 +36,7 @@ PSP103 evaluation takes about 70 percent of the CPU time (a profile of a 12 us l
 Bridge simulated as one rhigh per segment
 -----------------------------------------
 
-The first keet_bridge built every segment from 10 to 14 series units of rhigh, 152 devices in all, ready for a common-centroid row. Each rhigh is a compiled three-terminal model, and a 30 us loop run took 67 s against 44 s with one device per segment. The schematic then had one rhigh per segment with the summed length, on the assumption that this keeps the resistance and the body capacitance. It does not. Each unit carries its own two heads (178.7 ohm a unit at typical, so a 14-unit segment is 461.3 kOhm against 459.0 kOhm as one device), and the kit's model puts half of the body capacitance on each terminal of a device, where the drawn units spread it along the segment. With the drawn units in series, the typical centre (bench bridge) moves from 232.28 kHz (-1.58 percent) to 229.79 kHz (-2.63 percent), outside the 2 percent row. About -0.49 percent of this is the heads and the rest the distributed body capacitance, for which a hand figure of omega R C / 6, about 4 mrad a segment, gives about -0.6 percent. The schematic is back to one device a unit, because the extracted layout is simulated that way in any case. Whether one long device draws the same mismatch sigma as its units was not checked.
+The first keet_bridge built every segment from 10 to 14 series units of rhigh, 152 devices in all, ready for a common-centroid row. Each rhigh is a compiled three-terminal model, and a 30 us loop run took 67 s against 44 s with one device per segment. The schematic then had one rhigh per segment with the summed length, on the assumption that this keeps the resistance and the body capacitance. It does not. Each unit carries its own two heads (178.7 ohm a unit at typical, so a 14-unit segment is 461.3 kOhm against 459.0 kOhm as one device), and the kit's model puts half of the body capacitance on each terminal of a device, where the drawn units spread it along the segment. With the drawn units in series, the typical centre (bench bridge) moves from 232.28 kHz (-1.58 percent) to 229.79 kHz (-2.63 percent), outside the 2 percent row. About -0.49 percent of this is the heads and the rest the distributed body capacitance, for which a hand figure of omega R C / 6, about 4 mrad a segment, gives about -0.6 percent. The schematic of the bridge (spice/keet_bridge.spice, which LVS compares) is back to one device a unit. The loop benches cannot afford 152 units twice over (the bridge and the f0 reference), so signoff/keet.toml simulates the view spice/keet_bridge_lumped.spice, one device a half segment with the heads of the units it replaces added to its length. At typical its centre is +1.03 percent against +0.95 percent for the units (bench bridge through signoff sim, each view), and one device a segment gave +1.42 percent. Whether one long device draws the same mismatch sigma as its units was not checked.
 
 Bridge centre of the drawn layout
 ---------------------------------
