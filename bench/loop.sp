@@ -1,9 +1,11 @@
 KEET loop lock and fast conversion
 .include $ROOT/spice/keet.spice
 
-* Run this long deck at reltol 1e-3, 2.5 times fewer time points than 1e-4. Over 60 to
-* 100 us at typical the locked frequency agreed within 0.01 percent of a 1e-4 run.
-.option reltol=1e-3
+* Run this long deck at reltol 1e-3, 2.5 times fewer time points than 1e-4, and with
+* trapezoidal integration, a third less CPU once locked than gear. Over 60 to 100 us at
+* typical the locked frequency agreed within 0.01 percent of a 1e-4 run, and trap
+* within 0.005 percent of gear over 30 to 60 us.
+.option reltol=1e-3 method=trap
 
 * supply ramp from 0
 vsup vsup 0 PWL 0 0 10u {vdd}
