@@ -81,6 +81,22 @@ keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim
 
 To redraw the picture, run `$PYTHON_EXE layout/keet_bridge_png.py` after `make layout`.
 
+## Current buffer layout
+
+![keet_cb](doc/keet_cb.png)
+
+keet_cb is drawn by layout/keet_cb.tcl from the kit's MOS generators, and `make layout` writes build/layout/keet_cb.gds. The six slices lie in one row in the order p1 n2 p3 | n3 p2 n1, so that each pair of a positive and a negative slice is mirrored about the row's centre and all three pairs share one centroid. Each slice has its two commutator gates beside it, and the common-mode loop and the six chopper inverters sit at the left end. The six chopper lines are full-width Metal3 tracks of equal length, shielded by vss on both sides. signoff/keet_cb.toml judges the drawn cell alone, and signoff/keet.toml simulates it extracted wherever a bench instantiates keet_cb whole. The cb bench opens the slices' local loops, so it instantiates their schematic subcircuits from spice/keet_cb.spice.
+
+| figure (signoff run signoff/keet_cb.toml) | value |
+|---|---|
+| DRC (kit deck) | no violation |
+| LVS | 73 devices and 18 ports match |
+| area | 3,182 um2 (105.2 um by 30.25 um) |
+| wiring capacitance | 417.9 fF |
+| input resistance, extracted (share of its segment, at most 0.2 %) | 0.075 % tt, 0.111 % ss, 0.062 % ff |
+
+To redraw the picture, run `$PYTHON_EXE layout/keet_cb_png.py` after `make layout`.
+
 ## Layout of the repository
 
 | path | contents |
@@ -91,7 +107,7 @@ To redraw the picture, run `$PYTHON_EXE layout/keet_bridge_png.py` after `make l
 | measure/ | the Python measurements that the benches call as their post step |
 | tests/ | pytest cases of the measurements, with their hand-written inputs in tests/cases/ |
 | tools/ | the Newton clamp for the kit's compiled models (a diagnostic) and the clamped loop run |
-| layout/ | the Magic Tcl script of the bridge, its implant step and its picture script |
+| layout/ | the Magic Tcl scripts of the bridge and the current buffer, the bridge's implant step and the picture scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review and the design failures |
 
