@@ -53,9 +53,10 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Run the loop bench at typical through signoff
+# Run the loop bench at one corner outside signoff, with no time limit
+CORNER ?= tt_1v20_27C
 loop: rtl layout
-	signoff sim signoff/keet.toml loop --corner tt_1v20_27C
+	$(PYTHON) tools/loop_run.py $(CORNER)
 
 # Build the kit's PSP103 and R3-CMC behind the Newton clamp
 KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
@@ -65,10 +66,9 @@ $(BUILD)/osdi/%_clamp.osdi: tools/osdi_clamp.c
 	mkdir -p $(dir $@)
 	$(CC) -O2 -Wall -shared -fPIC -DORIGINAL='"$(KIT_OSDI)/$*.osdi"' $< -o $@ -ldl -lm
 
-# Run the loop bench at one corner outside signoff, with clamped Newton iterates
-CORNER ?= tt_1v20_27C
-loop-clamped: rtl osdi
-	$(PYTHON) tools/loop_clamped.py $(CORNER)
+# Run the same with clamped Newton iterates, a diagnostic of simulation stops
+loop-clamped: rtl layout osdi
+	$(PYTHON) tools/loop_run.py --clamp $(CORNER)
 
 clean:
 	rm -rf $(BUILD)

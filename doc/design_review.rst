@@ -105,7 +105,7 @@ The first cut was read cell by cell, and the cases below were run on it with the
    * - C1
      - keet_div alone with a 943 kHz pulse clock stops with 'timestep too small' at 183 us with 0.13 um devices, and runs 400 us at every corner with 0.5 um devices. The vco bench still stops at ss and at tt 125 C with 0.5 um devices.
      - blocks every transient row
-     - No minimum-length device in the IP. The clamp, used as a diagnostic, showed that a 2 ns ck edge switched the whole divider inside one time step, so the VCO's ck driver is now 4 um long (edges of 4 to 18 ns). The loop deck runs at reltol 1e-3, and still stops at ss after 4.96 us.
+     - No minimum-length device in the IP. The clamp, used as a diagnostic, showed that a 2 ns ck edge switched the whole divider inside one time step, so the VCO's ck driver is now 4 um long (edges of 4 to 18 ns). The loop deck runs at reltol 1e-3 with trapezoidal integration. It then stopped at ss after 33.8 us on the divider's master latch, so the divider's logic devices are 8 um long (edges of several ns).
      - every transient bench at every corner in CI
    * - C2
      - The clamped loop at tt wandered between 356 and 653 kHz with about 1 uA into Cint and the OTA at a rail, which fits a gain per drive period far above 2 or a wrong sign.
@@ -120,8 +120,8 @@ The first cut was read cell by cell, and the cases below were run on it with the
    * - C4
      - The bridge capacitors were 4.59 pF where 5 pF is specified, to offset rhigh's body capacitance at 2 um.
      - departs from the specification
-     - 5 pF and 0.9 um segments, centre 232.28 kHz (-1.58 percent) at typical.
-     - bridge_centre row
+     - 5 pF and 0.9 um segments. The drawn bridge puts each half segment in an n-well tied to its port, so the centre is +0.95 percent with the units on the schematic and +0.38 percent extracted at typical.
+     - bridge_centre row; bridge_centre_extracted row of signoff/keet_bridge.toml
    * - C5
      - The cb bench read a negative input resistance at ff (-279 and -122 ohm).
      - unexplained figure

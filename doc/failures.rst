@@ -93,7 +93,21 @@ With the VCO at 450 kHz the gate opened at 158 us and had not closed when the ru
 Loop deck too slow for CI
 -------------------------
 
-In the CI run of commit 1cbd1c7 the loop deck (reltol 1e-3) had not finished its 1.09 ms after 95 minutes at tt_1v20_27C and ff_1v32_125C, and at ss_1v08_m35C it stopped with 'timestep too small' after 4.96 us of the supply ramp. A 100 us run at tt had taken 3.97 s of CPU per simulated microsecond, which predicted about 72 minutes, so the later part of the run costs more than its first 100 us. The cause is not found. The loop rows stay pending, and the bench's limit is 60 minutes so that CI stays well inside its own limit. Ways to go on are a divider and buffer whose every edge is slower than the time step that reltol 1e-3 chooses (the clamp showed the divider's clock_bar line overshooting to 3.4 V in the first Newton iterate of a step, in a supply run at 1e-3), fewer MOS devices in the transient, and a conversion started as soon as the loop has settled.
+In the CI run of commit 1cbd1c7 the loop deck (reltol 1e-3) had not finished its 1.09 ms after 95 minutes at tt_1v20_27C and ff_1v32_125C, and at ss_1v08_m35C it stopped with 'timestep too small' after 4.96 us of the supply ramp. A 100 us run at tt had taken 3.97 s of CPU per simulated microsecond, which predicted about 72 minutes.
+
+The later part costs more because the first 40 us include the ramp, in which the VCO runs slowly or not at all. Once the VCO runs near its lock point, the deck at gear and reltol 1e-3 costs 6.2 to 7.0 s of CPU per simulated microsecond at tt (40 to 60 us of scratch copies of the loop deck with the conversion started at 20 or 30 us, on a loaded machine). Each Newton iteration of the whole IP costs about 2.75 ms, almost all of it in PSP103, and the time points crowd at every ck edge, where the divider, the drive, the chopper buffers and the hold strobes switch within a few ns of each other.
+
+The following were each measured on the same scratch deck at tt over 40 to 60 us.
+
+1. trtol 20 instead of 7, itl4 30 instead of 10, and a maximum step of 50 ns instead of 20 ns changed the CPU time by 2 percent or less. The time step is not set by the truncation error of the ring.
+2. The co-simulation's adc_bridge on ck costs time points: with it, each ck edge carried 40 to 80 steps of 30 to 100 ps, because every event resets the integration order. Feeding it through a 100 ns RC instead removed those clusters, but the run then stopped with 'timestep too small' in the supply ramp at 6.3 us. The steps at the ck edges had been keeping the divider's switching resolved, so the adc_bridge stays on ck.
+3. A wrapper of the controller with only gate and done as outputs, and the f0 reference bridge taken out of the transient, changed the time by less than the spread between runs.
+4. reltol 3e-3 saved a third of the CPU but moved the frequency by 0.4 percent, and with trapezoidal integration it stopped at 39.5 us.
+5. Trapezoidal integration at reltol 1e-3 saved 36 percent (89.6 s against 139 s for 40 to 60 us), and the VCO frequency agreed with gear within 0.005 percent over 30 to 60 us. The loop deck now uses it.
+
+With trapezoidal integration the loop deck at ss_1v08_m35C then stopped at 33.8 us. The clamp in watch mode showed the master latch of the divider's first counter flip-flop (its master and master_bar nodes at -0.69 V and 3.1 V in the first iterate of a step), so the divider's logic devices are now 8 um long instead of 2 um (0.5 um before this session), which slows its inner edges to several ns. With that, a scratch copy of the ss run went through 60 us.
+
+Even at about 4.5 s per simulated microsecond once locked, the 976.6 us gate takes over an hour of CPU at tt and about twice that at ff, where the VCO runs near 1.8 MHz. CI has 120 minutes in all, and a limit near the run time would make the outcome depend on the machine's load. The loop bench's limit is therefore 30 minutes, so that every corner stops at it in CI and the loop rows stay pending with that reason, and `make loop` runs the deck whole outside signoff.
 
 Supply deck not run by signoff
 ------------------------------

@@ -2,10 +2,10 @@
 
 .subckt keet_div_inverter vdd vss a y
 * PMOS twice the NMOS for equal edges
-* Long gates slow the inner edges to about 1 ns. Sub-ns edges inside a 20 ns time step
-* sent PSP103's Newton iterates off during the supply ramp.
-xpull_up y a vdd vdd sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpull_down y a vss vss sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+* Long gates slow the inner edges to several ns. A latch edge of a few hundred ps
+* inside a 20 ns time step sent PSP103's Newton iterates off (loop deck at ss).
+xpull_up y a vdd vdd sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpull_down y a vss vss sg13_lv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends keet_div_inverter
 
 .subckt keet_div_buffer vdd vss a y
@@ -16,8 +16,8 @@ xpull_down y a vss vss sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 .subckt keet_div_gate vdd vss a b on off
 * PMOS twice the NMOS for a flat on-resistance
-xpass_n a on b vss sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
-xpass_p a off b vdd sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpass_n a on b vss sg13_lv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xpass_p a off b vdd sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends keet_div_gate
 
 .subckt keet_div_flop vdd vss d clock clock_bar q q_bar
@@ -37,10 +37,10 @@ xslave_keep vdd vss q_bar slave clock_bar clock keet_div_gate
 
 .subckt keet_div_nand vdd vss a b y
 * two stacked 1u NMOS pull down like one 0.5u, matched by one 1u PMOS
-xupper y a stack vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xlower stack b vss vss sg13_lv_nmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpull_up_a y a vdd vdd sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-xpull_up_b y b vdd vdd sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xupper y a stack vss sg13_lv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xlower stack b vss vss sg13_lv_nmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpull_up_a y a vdd vdd sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xpull_up_b y b vdd vdd sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 .ends keet_div_nand
 
 .subckt keet_div vdd vss ck p0 p45 p90 p135 p180 p225 p270 p315 sample transfer

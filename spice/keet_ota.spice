@@ -1,7 +1,7 @@
 * KEET integrator and two-step hold
 
 .subckt keet_ota_inverter vdd vss a y
-* long gates for ns strobe edges, as in the divider
+* long gates for ns strobe edges
 Xpull_up y a vdd vdd sg13_lv_pmos w=1u l=2u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xpull_down y a vss vss sg13_lv_nmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 .ends keet_ota_inverter

@@ -1,4 +1,4 @@
-"""Loop run at one corner with clamped Newton iterates."""
+"""Loop run at one corner outside signoff, with or without clamped Newton iterates."""
 
 import os
 import subprocess
@@ -16,7 +16,7 @@ def header(name):
     limits = tomllib.loads((ROOT / "signoff" / "keet.limits.toml").read_text())
     corners = {corner["name"]: corner for corner in limits["corner"]}
     if name not in corners:
-        raise SystemExit(f"loop_clamped: no corner {name}; the corners are {', '.join(corners)}")
+        raise SystemExit(f"loop_run: no corner {name}; the corners are {', '.join(corners)}")
     corner = corners[name]
     return [
         f".lib {KIT}/models/cornerMOSlv.lib mos_{corner['process']}",
@@ -28,37 +28,55 @@ def header(name):
     ]
 
 
+def cell_views(config):
+    """Netlist of each cell as signoff/keet.toml simulates it: extracted where drawn."""
+    library = config["library"]
+    views = {cell: library["schematic"].format(cell=cell) for cell in library["cells"]}
+    for cell in config.get("cell", []):
+        if "layout" in cell:
+            subprocess.run(["signoff", "extract", "signoff/keet.toml", cell["name"]], cwd=ROOT, check=True)
+            views[cell["name"]] = f"build/extracted/{cell['name']}.spice"
+        elif "schematic" in cell:
+            views[cell["name"]] = cell["schematic"]
+    return views
+
+
 def main():
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt_1v20_27C"
-    folder = ROOT / "build" / "clamped" / "loop" / corner
+    arguments = sys.argv[1:]
+    clamped = "--clamp" in arguments
+    arguments = [argument for argument in arguments if argument != "--clamp"]
+    corner = arguments[0] if arguments else "tt_1v20_27C"
+    folder = ROOT / "build" / ("clamped" if clamped else "plain") / "loop" / corner
     folder.mkdir(parents=True, exist_ok=True)
 
-    # load the kit's models, PSP103 and R3-CMC through the clamp
+    # load the kit's models, PSP103 and R3-CMC through the clamp if asked
     osdi = ROOT / "build" / "osdi"
+    psp = f"{osdi}/psp103_clamp.osdi" if clamped else f"{KIT}/osdi/psp103.osdi"
+    r3 = f"{osdi}/r3_cmc_clamp.osdi" if clamped else f"{KIT}/osdi/r3_cmc.osdi"
     (folder / ".spiceinit").write_text("\n".join([
         "set num_threads=1",
         "set ng_nomodcheck",
         f"osdi {KIT}/osdi/mosvar.osdi",
-        f"osdi {osdi}/psp103_clamp.osdi",
+        f"osdi {psp}",
         f"osdi {KIT}/osdi/psp103_nqs.osdi",
-        f"osdi {osdi}/r3_cmc_clamp.osdi",
+        f"osdi {r3}",
         "",
     ]))
 
     # write the loop bench at the corner with its cells
     deck = (ROOT / "bench" / "loop.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
-    library = tomllib.loads((ROOT / "signoff" / "keet.toml").read_text())["library"]
-    cells = [f".include {ROOT}/{library['schematic'].format(cell=cell)}" for cell in library["cells"]]
+    config = tomllib.loads((ROOT / "signoff" / "keet.toml").read_text())
+    cells = [f".include {ROOT}/{view}" for view in cell_views(config).values()]
     (folder / "run.sp").write_text("\n".join(deck[:1] + header(corner) + cells + deck[1:]) + "\n")
 
     # simulate, then measure as the bench's post step does
     environment = dict(os.environ, OSDI_CLAMP_LOW="-0.6", OSDI_CLAMP_HIGH="1.9", PDK="ihp-sg13g2")
-    print(f"loop_clamped: simulating {corner} in {folder}", flush=True)
+    print(f"loop_run: simulating {corner} in {folder}", flush=True)
     with open(folder / "run.log", "w") as log:
         simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                                     stdout=log, stderr=subprocess.STDOUT)
     if simulation.returncode != 0:
-        print(f"loop_clamped: ngspice exited {simulation.returncode}, see {folder}/run.log")
+        print(f"loop_run: ngspice exited {simulation.returncode}, see {folder}/run.log")
         return 1
     for line in (folder / "run.log").read_text(errors="replace").splitlines():
         if " = " in line and line.split(" = ")[0] in ("idd_ua", "vctrl_min_v", "vctrl_max_v", "ota_out_min_v", "ota_out_max_v", "count"):

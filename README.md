@@ -48,21 +48,21 @@ Hand checks of the block figures: the detector gain is 2 x 1.56 uA x 2/pi x 0.82
 
 ## Quick start
 
-You need the machine's tools on PATH: ngspice 45 with the kit's OSDI models under PDK_ROOT, Icarus Verilog, a C compiler, GNU make, Python 3 with numpy, scipy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
+You need the machine's tools on PATH: ngspice 45 with the kit's OSDI models under PDK_ROOT, Icarus Verilog, Magic, a C compiler, GNU make, Python 3 with numpy, scipy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
 
 Run the loop at typical, which ramps the supply, locks and makes one fast conversion, and prints the locked frequency (`f_lock_khz`), the lock error against four times the bridge's .ac zero-phase frequency (`error_pct`), the count (`count`) and its error against the VCO edges (`count_error_lsb`):
 
     make loop
 
-This runs the loop bench through `signoff sim` at tt_1v20_27C. It simulates 1.09 ms of the whole IP with the controller co-simulated in Icarus, and needs more than 95 minutes of CPU (it has not finished in CI yet), because the kit's PSP103 evaluations dominate and the nine-stage ring keeps an edge in flight at all times.
+This runs the loop bench outside signoff at tt_1v20_27C (`make loop CORNER=ss_1v08_m35C` for another corner), with the cells as signoff/keet.toml simulates them: keet_cb extracted from its layout and keet_bridge as one rhigh a half segment. It simulates 1.09 ms of the whole IP with the controller co-simulated in Icarus and takes over an hour of CPU at typical, because the kit's PSP103 evaluations dominate and every ck edge switches the divider, the drive and the choppers. Inside signoff the loop bench is limited to 30 minutes, so its rows are pending (doc/failures.rst, 'Loop deck too slow for CI').
 
 Run the measurement tests and the whole sign-off, and print the open items:
 
     make test
 
-`bash .ci/run` installs the Python packages first and then runs `make test`. A whole run took 96 minutes on 8 cores (commit 1cbd1c7), most of it the loop deck waiting for its limit, which is now 60 minutes.
+`bash .ci/run` checks the tools, installs the Python packages and then runs `make test`, which draws both layouts, builds the controller and runs `signoff run` on signoff/keet.toml, signoff/keet_bridge.toml and signoff/keet_cb.toml.
 
-Where a deck stops with 'timestep too small' at a corner, `make loop-clamped CORNER=NAME` runs the same loop bench outside signoff with the kit's PSP103 and R3-CMC behind a Newton clamp (tools/osdi_clamp.c). It stands in for the signoff run as a diagnostic and is not a sign-off.
+`make loop-clamped` runs the same loop with the kit's PSP103 and R3-CMC behind a Newton clamp (tools/osdi_clamp.c). It is a diagnostic of simulation stops and is not a sign-off.
 
 ## Bridge layout
 
@@ -106,7 +106,7 @@ To redraw the picture, run `$PYTHON_EXE layout/keet_cb_png.py` after `make layou
 | bench/ | the ngspice benches that signoff runs |
 | measure/ | the Python measurements that the benches call as their post step |
 | tests/ | pytest cases of the measurements, with their hand-written inputs in tests/cases/ |
-| tools/ | the Newton clamp for the kit's compiled models (a diagnostic) and the clamped loop run |
+| tools/ | the loop run outside signoff (plain or clamped) and the Newton clamp for the kit's compiled models (a diagnostic) |
 | layout/ | the Magic Tcl scripts of the bridge and the current buffer, the bridge's implant step and the picture scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review and the design failures |
