@@ -1,9 +1,12 @@
 KEET lock error from mismatch
 .include $ROOT/spice/keet.spice
 
-* The design f0 is the typical .ac value of the schematic bridge. Only the spread
-* of lock_error_pct over the samples is judged, so its exact value does not matter.
-.param f0_design=232.28k
+* The design f0 is the typical .ac value of the bridge as signoff/keet.toml simulates
+* it. Each sample's zero crossing is extrapolated from this point with the sample's own
+* slope, so the point must sit near the lock, or the spread of the slope adds to the
+* spread of lock_error_pct.
+.param f0_design=238.43k
+.csparam f0_design={f0_design}
 .param step=0
 .param ck_period={1 / (4 * f0_design * (1 + step))}
 
@@ -30,7 +33,7 @@ set num_threads=1
 save i(vop) i(von)
 
 * detector output at 4 f0, averaged over drive periods 4 to 8
-let period = 1 / 232.28e3
+let period = 1 / f0_design
 let start = 4 * period
 let stop = 8 * period
 tran 5n 36u 0 20n
@@ -41,7 +44,7 @@ set at_lock = "$&at_lock"
 * the same at 0.5 percent above
 alterparam step=0.005
 reset
-let period = 1 / (232.28e3 * 1.005)
+let period = 1 / (f0_design * 1.005)
 let start = 4 * period
 let stop = 8 * period
 tran 5n 36u 0 20n

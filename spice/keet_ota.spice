@@ -33,13 +33,21 @@ Xbalance on vss cap_cmim w=81.65u l=81.65u
 Xsamplebar vdd vss sample samplelow keet_ota_inverter
 Xtransferbar vdd vss transfer transferlow keet_ota_inverter
 
+* filter the output ahead of the sampler
+* Above the OTA's unity-gain frequency out follows vdd, and the sampler would alias 10 MHz
+* supply ripple into vctrl. 40 kOhm and 8 pF (320 ns) take it down about 20 times. The
+* filter capacitor is 4x the sample capacitor, so a sample still lands within a few percent
+* of the filtered output.
+Xantialias out filtered vss rppd w=0.5u l=77u
+Xantialiascap filtered vss cap_cmim w=73.03u l=73.03u
+
 * two-step hold
 * The sample capacitor is 4x the vctrl capacitor, so a transfer moves vctrl 80 percent of
 * the way and the hold adds no slow pole to the loop.
-Xsampleswitch vdd vss out hold sample samplelow keet_ota_switch
-Xholdcap hold vss cap_cmim w=51.64u l=51.64u
+Xsampleswitch vdd vss filtered hold sample samplelow keet_ota_switch
+Xholdcap hold vss cap_cmim w=36.51u l=36.51u
 Xtransferswitch vdd vss hold vctrl transfer transferlow keet_ota_switch
-Xvctrlcap vctrl vss cap_cmim w=25.82u l=25.82u
+Xvctrlcap vctrl vss cap_cmim w=18.26u l=18.26u
 .ends keet_ota_core
 
 .subckt keet_ota vdd vss op on sample transfer nbias vctrl
