@@ -8,7 +8,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout osdi test pytest signoff loop loop-clamped pending clean
+.PHONY: all rtl layout osdi test pytest signoff loop loop-clamped crossings pending clean
 
 all: rtl layout
 
@@ -69,6 +69,31 @@ $(BUILD)/osdi/%_clamp.osdi: tools/osdi_clamp.c
 CORNER ?= tt_1v20_27C
 loop-clamped: rtl osdi
 	$(PYTHON) tools/loop_clamped.py $(CORNER)
+
+# Run each block bench once at every crossing, outside CI
+CROSSINGS_CONFIG := doc/crossings/keet_crossings.toml
+CROSSINGS_BENCHES := bias cb ota vco loopgain
+CROSSINGS_CORNERS := ss_typ_1v08_m35C ff_bcs_1v08_125C \
+  ss_bcs_1v08_m35C ss_bcs_1v08_125C ff_wcs_1v32_m35C ff_wcs_1v32_125C
+CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(BUILD)/crossings/$(bench)/$(corner).log))
+CROSSINGS_AT_bias := --at ramp=1u,1m
+
+# Tabulate every logged run, including those made by hand at the other corners of the configuration
+crossings: $(CROSSINGS_LOGS)
+	$(PYTHON) tools/crossings_table.py $(CROSSINGS_CONFIG) $(sort $(CROSSINGS_LOGS) $(wildcard $(BUILD)/crossings/*/*.log)) --out doc/crossings.rst
+
+# Log a failed run too, so that the table lists it
+$(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_cb.gds
+	@mkdir -p $(dir $@)
+	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	echo "crossings: $$bench at $$corner"; \
+	started=$$(date +%s); \
+	signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner $(CROSSINGS_AT_$(word 1,$(subst /, ,$*))) -j 1 \
+	  --out $(BUILD)/crossings/$$bench/$$corner > $@.part 2>&1; \
+	echo "exit = $$?" >> $@.part; \
+	echo "elapsed_s = $$(( $$(date +%s) - started ))" >> $@.part; \
+	grep -E "^$$bench " $@.part || true; \
+	mv $@.part $@
 
 clean:
 	rm -rf $(BUILD)
