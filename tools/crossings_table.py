@@ -78,10 +78,10 @@ def list_table(header, rows, widths):
     return lines + [""]
 
 
-def corner_text(corner):
-    """Process, supply, temperature and passives of a crossing."""
+def corner_text(corner, benches):
+    """Process, supply, temperature, passives and benches of a crossing."""
     passives = PASSIVES[corner.get("res")]
-    return [corner["name"], corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]), passives]
+    return [corner["name"], corner["process"], f"{corner['vdd']:.2f}", str(corner["temp"]), passives, ", ".join(benches)]
 
 
 def main(argv=None):
@@ -95,6 +95,7 @@ def main(argv=None):
     config = tomllib.loads(Path(arguments.config).read_text())
     benches = [bench["name"] for bench in config["bench"]]
     ran = {Path(name).stem for name in arguments.logs}
+    ran_pairs = {(Path(name).parent.name, Path(name).stem) for name in arguments.logs}
     corners = [corner for corner in config["corner"] if corner["name"] in ran]
     rows = limit_rows()
 
@@ -173,7 +174,11 @@ def main(argv=None):
         "Corners",
         "-------",
         "",
-        *list_table(["Crossing", "MOS", "vdd (V)", "Temperature (C)", "rhigh and cap_cmim"], [corner_text(corner) for corner in corners], [30, 10, 12, 18, 20]),
+        *list_table(
+            ["Crossing", "MOS", "vdd (V)", "Temperature (C)", "rhigh and cap_cmim", "Benches run"],
+            [corner_text(corner, [bench for bench in benches if (bench, corner["name"]) in ran_pairs]) for corner in corners],
+            [22, 8, 10, 14, 16, 30],
+        ),
         "Row figures",
         "-----------",
         "",
