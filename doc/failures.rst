@@ -118,3 +118,16 @@ Benches that ran for the first time
 -----------------------------------
 
 Two benches failed once the transient decks ran through. The mismatch bench read its first detector output after a reset, which makes a new plot, so every sample gave no value. It now passes both outputs as variables. The supply and ripple decks set an initial condition on xdut.xota.xcore.out, which does not exist (the OTA output is xdut.xota.out), and signoff voids a run on that warning. With the node ignored, the ripple runs had started with the integrator at its operating point, and at ss the clean run had not locked within 60 us (685.0 kHz against 4 f0 of 588.4 kHz).
+
+Supply ripple aliased by the hold
+---------------------------------
+
+The ripple deck read 0.312 percent at tt_1v20_27C, but the figure was not a shift of the lock. The same two runs carried on to 100 us (scratch copies of the deck, outside signoff) read -0.332 percent over 60 to 99.9 us and -0.069 percent over 40 to 99.9 us. In the clean run the drive-period frequency stayed within 0.07 percent (sigma), while with ripple it hopped between 910 and 962 kHz from one drive period to the next (1.7 percent sigma). The window of 40 to 59.9 us holds only 4.6 drive periods, so its mean is a draw of a few of these hops.
+
+The hops come from the two-step hold. Above the OTA's unity-gain frequency (1.5 MHz at tt) the Miller network ties the output stage's gate to its drain, so the PMOS driver acts as a diode from vdd and out follows the supply. In the ripple run out carried 32.8 mV at 10 MHz, where the fundamental of the ripple itself is 31.8 mV. Each drive period the sample switch opens at a new phase of the ripple, because a hop of 1.7 percent moves the strobe by nearly one ripple period, and the hold stepped by 14 mV (sigma). The transfer passes 80 percent of a step to vctrl, which at 1.56 MHz/V is 1.8 percent of frequency, as seen. The VCO alone is not the path. With the starve currents held, its period follows vdd, so the ripple moves its instantaneous frequency by 2.1 percent either way with a mean of zero to first order, and the integrator removes what is left.
+
+Runs in which some blocks had a second, clean supply (scratch copies of the deck at tt, 30 to 60 us) split the ripple on out into 24.1 mV from keet_ota's own supply and 12.9 mV from keet_cb, which reaches out through op and Cint. The bias, VCO, divider and drive added less than 2.5 mV. With keet_ota on the clean supply the hold steps fell from 14 to 3.8 mV, and with only the VCO on the rippled supply they were 1.5 mV.
+
+The fix filters out ahead of the sampler with 40 kOhm of rppd and 8 pF of cap_cmim (320 ns, 20 times down at 10 MHz). The sample capacitor is now 2 pF, a quarter of the filter capacitor, so a sample lands within about 5 percent of the filtered value, and the vctrl capacitor is 0.5 pF to keep the 4:1 transfer. In the ripple run the filtered node carried 1.45 mV at 10 MHz, and signoff sim ripple gave 0.012 percent at tt_1v20_27C. The change costs 5.5 pF of cap_cmim (about 3700 um2) and no supply current. The integrator's phase margin rose from 72.6 to 87.1 degrees at tt, because out no longer drives the hold capacitor during the sample.
+
+The filter delays the sample by about its time constant, onto the falling part of the integrator's ripple at twice the drive frequency, and the loop is less damped for it. From the initial condition of the deck at tt the clean run rang with a period of about eight drive periods and stayed within 0.1 percent of its final value from about 55 us on, against about 30 us before. Smaller sample and vctrl capacitors alone did not change the settling, and a filter of 20 kOhm rang with about 60 percent of the swing. The locked frequency over 60 to 99.9 us moved by 0.007 percent.
