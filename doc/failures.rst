@@ -131,3 +131,8 @@ Runs in which some blocks had a second, clean supply (scratch copies of the deck
 The fix filters out ahead of the sampler with 40 kOhm of rppd and 8 pF of cap_cmim (320 ns, 20 times down at 10 MHz). The sample capacitor is now 2 pF, a quarter of the filter capacitor, so a sample lands within about 5 percent of the filtered value, and the vctrl capacitor is 0.5 pF to keep the 4:1 transfer. In the ripple run the filtered node carried 1.45 mV at 10 MHz, and signoff sim ripple gave 0.012 percent at tt_1v20_27C. The change costs 5.5 pF of cap_cmim (about 3700 um2) and no supply current. The integrator's phase margin rose from 72.6 to 87.1 degrees at tt, because out no longer drives the hold capacitor during the sample.
 
 The filter delays the sample by about its time constant, onto the falling part of the integrator's ripple at twice the drive frequency, and the loop is less damped for it. From the initial condition of the deck at tt the clean run rang with a period of about eight drive periods and stayed within 0.1 percent of its final value from about 55 us on, against about 30 us before. Smaller sample and vctrl capacitors alone did not change the settling, and a filter of 20 kOhm rang with about 60 percent of the swing. The locked frequency over 60 to 99.9 us moved by 0.007 percent.
+
+Mismatch bench off the bridge centre
+------------------------------------
+
+The mismatch bench clocks the detector at four times a design f0 and extrapolates each sample's zero crossing from there with the sample's own slope. Its design f0 was still 232.28 kHz, the centre of the bridge before the wells, while the bridge as simulated now centres at 238.43 kHz. Each sample was then read 2.6 percent away from its lock, where the spread of the slope adds to the spread of the crossing. The bench now takes 238.43 kHz once, as a parameter that its control block reads. The CI rehearsal of commit 1494e8e gave a lock-error sigma of 0.205 percent over 30 samples, with the detector gain spread by 4.6 percent (sigma).

@@ -14,37 +14,37 @@ KEET is a resistor-based temperature sensor IP for IHP SG13G2 (sg13_lv devices, 
   +---------------------------------------------------------------------------------------------+
 ```
 
-Every block is a hand-written transistor schematic, and keet_bridge also has a drawn layout (see Bridge layout). The loop locks at typical on the kit's models, and the block rows hold at every corner. The state of each row is in the table below and in `signoff/pending`.
+Every block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts (see their sections). The block rows hold at every corner. The loop runs without stopping at tt and ss, but a whole fast conversion needs more CPU than CI can give it, so the loop rows have no figure in CI yet. The state of each row is in the table below and in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic. The block rows come from the CI run of commit 1cbd1c7 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 96 minutes), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF FAIL on two bench faults that the later commits mend. The lock-error sigma comes from `signoff sim signoff/keet.toml mismatch` (30 samples) after its bench was mended, and the supply and ripple figures from `signoff sim` of their benches at each corner after their initial condition was mended.
+Every figure below is from the CI rehearsal of commit 1494e8e (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF OPEN. The figures come from the schematic, except that keet_cb is simulated extracted wherever a bench instantiates it whole, and keet_bridge is simulated as its view of one rhigh a half segment.
 
 | row | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state |
 |---|---|---|---|---|---|
-| function (count error) | at most 1 LSB | not finished in 95 min | stops at 4.96 us (tool) | not finished in 95 min | pending |
-| lock error | 0.5 % typical, 1.5 % corners | +0.23 % outside signoff (see below) | stops (tool) | not finished | pending |
-| settling from a supply ramp | at most 150 us | about 70 us outside signoff (see below) | stops (tool) | not finished | pending |
-| supply current | at most 100 uA | not finished | | | pending |
-| supply sensitivity | at most 0.25 % | 0.117 % | 12.5 % (the 1.20 V run had not locked: 668.9 kHz against 4 f0 of 588.4 kHz) | 0.156 % | pending (not run by signoff) |
-| ripple shift | at most 0.1 % | 0.312 % | 0.701 % | 0.237 % | pending |
-| lock-error sigma (30 seeds) | at most 0.3 % | 0.230 % | | | met |
-| VCO range, low margin (-35 C, 125 C) | at least 10 % | 53.8 %, 39.1 % | 55.4 %, 36.9 % | 54.1 %, 42.3 % | met |
-| VCO range, high margin (-35 C, 125 C) | at least 10 % | 46.2 %, 50.7 % | 25.7 %, 37.1 % | 56.2 %, 57.1 % | met |
-| integrator stability | at least 45 deg | 72.6 deg | 76.6 deg | 71.3 deg | met |
-| buffer stability | at least 45 deg | 56.6 deg | 57.9 deg | 58.3 deg | met |
+| function (count error) | at most 1 LSB | stopped at the 30-minute limit | stopped at the limit | stopped at the limit | pending |
+| lock error | 0.5 % typical, 1.5 % corners | stopped at the limit | stopped at the limit | stopped at the limit | pending |
+| settling from a supply ramp | at most 150 us | stopped at the limit | stopped at the limit | stopped at the limit | pending |
+| supply current | at most 100 uA | stopped at the limit | | | pending |
+| supply sensitivity | at most 0.25 % | not run by signoff | not run by signoff | not run by signoff | pending (tool) |
+| ripple shift | at most 0.1 % | 1.070 % | 1.828 % | 0.045 % | pending |
+| lock-error sigma (30 seeds) | at most 0.3 % | 0.205 % | | | met |
+| VCO range, low margin (-35 C, 125 C) | at least 10 % | 55.0 %, 40.7 % | 56.4 %, 38.4 % | 55.4 %, 43.9 % | met |
+| VCO range, high margin (-35 C, 125 C) | at least 10 % | 42.5 %, 46.9 % | 22.7 %, 33.8 % | 51.9 %, 52.7 % | met |
+| integrator stability | at least 45 deg | 87.1 deg | 86.3 deg | 89.2 deg | met |
+| buffer stability | at least 45 deg | 56.6 deg | 57.9 deg | 58.4 deg | met |
 | bias start-up (1 us ramp, 1 ms ramp) | at most 10 us | 0.109 us, 0 us | 0.311 us, 0 us | 0.015 us, 0 us | met |
-| bridge centre (project row) | within 2 % of 236 kHz | 238.25 kHz, +0.95 % with the units in series and their wells on the ports (signoff sim); +0.38 % extracted | | | met |
-| detector gain and sign (project row) | above 0 | 1.10 uA | 0.69 uA | 2.03 uA | met |
-| loop gain per drive period (project row) | 0.3 to 1.0 | 0.635 | 0.610 | 0.596 | met |
+| bridge centre (project row) | within 2 % of 236 kHz | +1.03 % | | | met |
+| detector gain and sign (project row) | above 0 | 1.08 uA | 0.68 uA | 2.00 uA | met |
+| loop gain per drive period (project row) | 0.3 to 1.0 | 0.592 | 0.572 | 0.553 | met |
 | model agreement | at most 0.5 % | not built | not built | not built | pending |
 | logic bench, reset, flow | 0 failures, 0 unknowns, no violations, no negative slack | not built | | | pending |
 
-The loop does not yet give a figure inside signoff. At ss_1v08_m35C the loop deck stops with 'timestep too small' after 4.96 us of its supply ramp, and at tt_1v20_27C and ff_1v32_125C it had not finished its 1.09 ms after 95 minutes. The tt figures in the table come from a 100 us run of the same circuit outside signoff (the loop bench's transient without its .ac, reltol 1e-3): the VCO reached 931.28 kHz averaged over 80 to 100 us, which is +0.23 percent against four times the bridge's .ac zero-phase frequency (232.28 kHz), and it stayed within 0.1 percent of that mean from about 70 us on. The open-loop detector (bench loopgain) crosses zero at +0.41 percent at tt and +0.36 percent at ff, against +0.62 percent from the 7th and 9th harmonics of ideal 5:7:5 waveforms.
+The drawn blocks have their own configurations: signoff/keet_bridge.toml holds the extracted bridge centre (+0.38 %), and signoff/keet_cb.toml the extracted input resistance (0.075 %, 0.111 % and 0.062 % of its segment at tt, ss and ff). With the drawn units in series the bridge's schematic centre is +0.95 %. doc/crossings.rst has every block bench at the crossings of MOS and passive corners (`make crossings`, run once outside CI on the design before the 8 um divider and the OTA's filter ahead of the hold). All 58 figures were met there.
 
-The loop deck costs 9.6 s of CPU per simulated microsecond at reltol 1e-4 (a 150 us run at tt) and 3.97 s at reltol 1e-3 (a 100 us run at tt). PSP103 evaluation takes about 70 percent of it. doc/failures.rst has the stops, their diagnosis and the attempts.
+The loop deck runs at reltol 1e-3 with trapezoidal integration. It costs about 4.5 s of CPU per simulated microsecond at tt once locked (scratch copies of the deck on a loaded machine), so its 1.09 ms takes over an hour at tt and about twice that at ff, where the VCO runs near 1.8 MHz. A scratch copy of the deck at ss_1v08_m35C ran 60 us without stopping, and the signoff sim runs at tt and ss ran over 50 minutes of CPU without stopping before they were ended. doc/failures.rst ('Loop deck too slow for CI') has the measurements and the attempts.
 
-Hand checks of the block figures: the detector gain is 2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA at tt, scaled by vdd/R to 0.69 uA at ss and 2.08 uA at ff. The gain per drive period is 0.8 Kd K_vco / (Cint f0 4 f0), 0.59 at tt by hand against 0.63 simulated. The bridge centre lies 1.5 percent below the ideal 235.8 kHz because of rhigh's body capacitance, and a fit of that drop against width matches the width sweep within 0.01 percent. The buffer's input resistance (244 ohm at tt) is below a hand figure of about 300 ohm for a lone slice (311 ohm simulated), and the difference is not explained yet. The lock-error sigma of 0.230 percent is above the 0.16 percent root sum of the mismatch budget, and its samples spread the detector gain by 14 percent (sigma), where R and C alone would give well under 1 percent. Neither is explained yet.
+Hand checks of the block figures: the detector gain is 2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA at tt, scaled by vdd/R to 0.69 uA at ss and 2.08 uA at ff. The gain per drive period is 0.8 Kd K_vco / (Cint f0 4 f0), 0.59 at tt by hand and 0.592 simulated. The buffer's input resistance (244 ohm at tt) is below a hand figure of about 300 ohm for a lone slice (311 ohm simulated), and the difference is not explained yet. The lock-error sigma of 0.205 percent is above the 0.16 percent root sum of the mismatch budget, and its samples spread the detector gain by 4.6 percent (sigma), where R and C alone would give well under 1 percent. Neither is explained yet.
 
 ## Quick start
 
@@ -60,7 +60,7 @@ Run the measurement tests and the whole sign-off, and print the open items:
 
     make test
 
-`bash .ci/run` checks the tools, installs the Python packages and then runs `make test`, which draws both layouts, builds the controller and runs `signoff run` on signoff/keet.toml, signoff/keet_bridge.toml and signoff/keet_cb.toml.
+`bash .ci/run` checks the tools, installs the Python packages and then runs `make test`, which draws both layouts, builds the controller and runs `signoff run` on signoff/keet.toml, signoff/keet_bridge.toml and signoff/keet_cb.toml. The CI rehearsal of commit 1494e8e took 74 minutes on 8 cores: the loop runs at the three corners stop at their 30-minute limit, the ripple and mismatch benches take about as long, and the two planted circuit faults take 17 minutes more after the other checks, most of it the loopgain bench.
 
 `make loop-clamped` runs the same loop with the kit's PSP103 and R3-CMC behind a Newton clamp (tools/osdi_clamp.c). It is a diagnostic of simulation stops and is not a sign-off.
 
