@@ -97,10 +97,10 @@ In the CI run of commit 1cbd1c7 the loop deck (reltol 1e-3) had not finished its
 
 The later part costs more because the first 40 us include the ramp, in which the VCO runs slowly or not at all. Once the VCO runs near its lock point, the deck at gear and reltol 1e-3 costs 6.2 to 7.0 s of CPU per simulated microsecond at tt (40 to 60 us of scratch copies of the loop deck with the conversion started at 20 or 30 us, on a loaded machine). Each Newton iteration of the whole IP costs about 2.75 ms, almost all of it in PSP103, and the time points crowd at every ck edge, where the divider, the drive, the chopper buffers and the hold strobes switch within a few ns of each other.
 
-The following were each measured on the same scratch deck at tt over 40 to 60 us.
+The following were each measured on scratch copies of the deck at tt, over 40 to 60 us unless named.
 
-1. trtol 20 instead of 7, itl4 30 instead of 10, and a maximum step of 50 ns instead of 20 ns changed the CPU time by 2 percent or less. The time step is not set by the truncation error of the ring.
-2. The co-simulation's adc_bridge on ck costs time points: with it, each ck edge carried 40 to 80 steps of 30 to 100 ps, because every event resets the integration order. Feeding it through a 100 ns RC instead removed those clusters, but the run then stopped with 'timestep too small' in the supply ramp at 6.3 us. The steps at the ck edges had been keeping the divider's switching resolved, so the adc_bridge stays on ck.
+1. trtol 20 instead of 7 gave the same time points over the first 40 us, and a maximum step of 50 ns instead of 20 ns changed the CPU time by 2 percent or less. The time step is not set by the truncation error of the ring. A try of itl4 30 is not counted, because ngspice's option command between a stop and a resume of the transient did not take effect.
+2. The co-simulation's adc_bridge on ck costs time points. With it, each ck edge carried 40 to 80 steps of 30 to 100 ps (why was not found), and over 12 to 25 us the deck took 2.7 times as many time points as without the co-simulation (the adc_bridge alone gave the same count as the whole co-simulation). Without the co-simulation the run stopped at 25.3 us, and with the adc_bridge fed through a 100 ns RC it stopped in the supply ramp at 6.3 us. The steps at the ck edges had been keeping the divider's switching resolved, so the adc_bridge stays on ck.
 3. A wrapper of the controller with only gate and done as outputs, and the f0 reference bridge taken out of the transient, changed the time by less than the spread between runs.
 4. reltol 3e-3 saved a third of the CPU but moved the frequency by 0.4 percent, and with trapezoidal integration it stopped at 39.5 us.
 5. Trapezoidal integration at reltol 1e-3 saved 36 percent (89.6 s against 139 s for 40 to 60 us), and the VCO frequency agreed with gear within 0.005 percent over 30 to 60 us. The loop deck now uses it.
