@@ -105,7 +105,7 @@ The first cut was read cell by cell, and the cases below were run on it with the
    * - C1
      - keet_div alone with a 943 kHz pulse clock stops with 'timestep too small' at 183 us with 0.13 um devices, and runs 400 us at every corner with 0.5 um devices. The vco bench still stops at ss and at tt 125 C with 0.5 um devices.
      - blocks every transient row
-     - No minimum-length device in the IP. The clamp, used as a diagnostic, showed that a 2 ns ck edge switched the whole divider inside one time step, so the VCO's ck driver is now 4 um long (edges of 4 to 18 ns). The loop deck runs at reltol 1e-3 with trapezoidal integration. It then stopped at ss after 33.8 us on the divider's master latch, so the divider's logic devices are 8 um long (edges of several ns).
+     - No minimum-length device in the IP. The clamp, used as a diagnostic, showed that a 2 ns ck edge switched the whole divider inside one time step, so the VCO's ck driver is now 4 um long (edges of 4 to 18 ns). The loop deck runs at reltol 1e-3 with trapezoidal integration. It then stopped at ss after 33.8 us on the divider's master latch, so the divider's logic devices are 8 um long (16 times less current in its inner nodes than at 2 um).
      - every transient bench at every corner in CI
    * - C2
      - The clamped loop at tt wandered between 356 and 653 kHz with about 1 uA into Cint and the OTA at a rail, which fits a gain per drive period far above 2 or a wrong sign.

@@ -105,7 +105,7 @@ The following were each measured on scratch copies of the deck at tt, over 40 to
 4. reltol 3e-3 saved a third of the CPU but moved the frequency by 0.4 percent, and with trapezoidal integration it stopped at 39.5 us.
 5. Trapezoidal integration at reltol 1e-3 saved 36 percent (89.6 s against 139 s for 40 to 60 us), and the VCO frequency agreed with gear within 0.005 percent over 30 to 60 us. The loop deck now uses it.
 
-With trapezoidal integration the loop deck at ss_1v08_m35C then stopped at 33.8 us. The clamp in watch mode showed the master latch of the divider's first counter flip-flop (its master and master_bar nodes at -0.69 V and 3.1 V in the first iterate of a step), so the divider's logic devices are now 8 um long instead of 2 um (0.5 um before this session), which slows its inner edges to several ns. With that, a scratch copy of the ss run went through 60 us.
+With trapezoidal integration the loop deck at ss_1v08_m35C then stopped at 33.8 us. The clamp in watch mode showed the master latch of the divider's first counter flip-flop (its master and master_bar nodes at -0.69 V and 3.1 V in the first iterate of a step), so the divider's logic devices are now 8 um long instead of 2 um (0.5 um before this session), which cuts the current of its inner nodes 16-fold and slows their edges. With that, a scratch copy of the ss run went through 60 us.
 
 Even at about 4.5 s per simulated microsecond once locked, the 976.6 us gate takes over an hour of CPU at tt and about twice that at ff, where the VCO runs near 1.8 MHz. CI has 120 minutes in all, and a limit near the run time would make the outcome depend on the machine's load. The loop bench's limit is therefore 30 minutes, so that every corner stops at it in CI and the loop rows stay pending with that reason, and `make loop` runs the deck whole outside signoff.
 
