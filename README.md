@@ -70,7 +70,7 @@ Run the measurement tests and the whole sign-off, and print the open items:
 
 keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim generators, and `make layout` writes build/layout/keet_bridge.gds. The 152 rhigh units of 0.9 um by 19.66 um lie in two rows of 76 with a dummy at each end, tied to vss with the substrate. Each segment has half its units in each row, and row B is row A turned by 180 degrees, so every segment has its centroid on the centre of the block. Each half segment sits in an n-well of its own, tapped on its outer side and tied to the segment's port, so the body capacitance of the units goes to the drive or buffer port instead of the substrate. The four 5 pF capacitors form a 2 x 2 array below, with the positive series capacitor top right and its shunt bottom left, and the negative pair on the other diagonal. Ports are labelled on Metal1 at the top edge (vss on the left substrate strip). Magic writes rhigh without nSD and EXTBlock, so layout/keet_bridge_implants.py adds both over the rhigh rows.
 
-| figure (signoff run signoff/keet_bridge.toml) | value |
+| figure (signoff run signoff/keet_bridge.toml in the CI rehearsal of commit 1494e8e, extracted layout) | value |
 |---|---|
 | DRC (kit deck) | no violation |
 | LVS | 156 devices and 13 ports match |
@@ -87,7 +87,7 @@ To redraw the picture, run `$PYTHON_EXE layout/keet_bridge_png.py` after `make l
 
 keet_cb is drawn by layout/keet_cb.tcl from the kit's MOS generators, and `make layout` writes build/layout/keet_cb.gds. The six slices lie in one row in the order p1 n2 p3 | n3 p2 n1, so that each pair of a positive and a negative slice is mirrored about the row's centre and all three pairs share one centroid. Each slice has its two commutator gates beside it, and the common-mode loop and the six chopper inverters sit at the left end. The six chopper lines are full-width Metal3 tracks of equal length, shielded by vss on both sides. signoff/keet_cb.toml judges the drawn cell alone, and signoff/keet.toml simulates it extracted wherever a bench instantiates keet_cb whole. The cb bench opens the slices' local loops, so it instantiates their schematic subcircuits from spice/keet_cb.spice.
 
-| figure (signoff run signoff/keet_cb.toml) | value |
+| figure (signoff run signoff/keet_cb.toml in the CI rehearsal of commit 1494e8e, extracted layout) | value |
 |---|---|
 | DRC (kit deck) | no violation |
 | LVS | 73 devices and 18 ports match |
