@@ -53,10 +53,11 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Run the loop bench at one corner outside signoff, with no time limit
+# Run the loop bench at one corner through signoff sim, then show its measured figures
 CORNER ?= tt_1v20_27C
 loop: rtl layout
-	$(PYTHON) tools/loop_run.py $(CORNER)
+	signoff sim signoff/keet.toml loop --corner $(CORNER) --out $(BUILD)/loop/$(CORNER)
+	cat $(BUILD)/loop/$(CORNER)/spec/loop/$(CORNER)/post.log
 
 # Build the kit's PSP103 and R3-CMC behind the Newton clamp
 KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
@@ -66,7 +67,8 @@ $(BUILD)/osdi/%_clamp.osdi: tools/osdi_clamp.c
 	mkdir -p $(dir $@)
 	$(CC) -O2 -Wall -shared -fPIC -DORIGINAL='"$(KIT_OSDI)/$*.osdi"' $< -o $@ -ldl -lm
 
-# Run the same with clamped Newton iterates, a diagnostic of simulation stops
+# Run the loop deck outside signoff with clamped Newton iterates, a diagnostic of
+# simulation stops (tools/loop_run.py)
 loop-clamped: rtl layout osdi
 	$(PYTHON) tools/loop_run.py --clamp $(CORNER)
 

@@ -2,9 +2,11 @@ KEET loop lock and fast conversion
 .include $ROOT/spice/keet.spice
 
 * Run this long deck at reltol 1e-3, 2.5 times fewer time points than 1e-4, and with
-* trapezoidal integration, a third less CPU once locked than gear. Over 60 to 100 us at
-* typical the locked frequency agreed within 0.01 percent of a 1e-4 run, and trap
-* within 0.005 percent of gear over 30 to 60 us.
+* trapezoidal integration, a third less CPU once locked than gear. Each drive period's
+* frequency then carries a numerical jitter of 0.34 percent (sigma), so the settling
+* row cannot be judged here. The mean over 150 to 400 us at typical (xtrtol 7) read
+* 0.05 percent below the converged clean run of the ripple deck at 1e-4, but at ff whole
+* runs at xtrtol 5 and 7 differed by 0.4 percent.
 .option reltol=1e-3 method=trap
 
 * supply ramp from 0
@@ -31,7 +33,11 @@ aconv [d_start d_fine d_rst_n d_rtc d_ck] [d_gate d_done c19 c18 c17 c16 c15 c14
 adac [d_gate d_done] [gate done] to_analog
 .model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=100p t_fall=100p
 
-* second bridge with its drive, buffer inputs held at the buffer's input level, for f0
+* second bridge with its drive, buffer inputs held at the buffer's input level
+* f0 comes from the same circuit by .ac in the post step (bench/loop_reference.sp),
+* because d_cosim cannot start Icarus for a second analysis. The copy stays here
+* without a signal: the loop runs on record were made with it, and whether a Newton
+* iterate runs away (doc/failures.rst) depends on the whole matrix.
 vdhi drive_hi 0 DC {vdd} AC 0.5
 vdlo drive_lo 0 DC 0 AC -0.5
 vlevel level 0 0.31
@@ -39,6 +45,11 @@ xreference 0 drive_hi drive_lo level keet_bridge_reference
 
 .control
 set num_threads=1
+* With any XSPICE device in the circuit ngspice lowers trtol from its default of 7 to 1,
+* which costs this deck 2.3 times the CPU. At 7 the longer steps let a Newton iterate
+* run away on a ck edge, and the deck stopped at tt and ss; 5 runs through at tt
+* (doc/failures.rst, 'trtol lowered by the co-simulation').
+set xtrtol=5
 save v(ck) v(rtc) v(gate) i(vsup) v(vctrl) v(xdut.xota.out)
 + i(v.xreference.vp1) i(v.xreference.vp2) i(v.xreference.vp3)
 + i(v.xreference.vn1) i(v.xreference.vn2) i(v.xreference.vn3)
@@ -61,12 +72,5 @@ echo "ota_out_min_v = $&ota_out_min"
 echo "ota_out_max_v = $&ota_out_max"
 echo "lock_start_us = 90"
 
-* bridge zero-phase frequency
-* The .ac comes after the transient, because d_cosim cannot start Icarus twice.
-ac dec 100 100k 600k
-let ibridge = i(v.xreference.vp1) + i(v.xreference.vp2) + i(v.xreference.vp3)
-+ - i(v.xreference.vn1) - i(v.xreference.vn2) - i(v.xreference.vn3)
-let phase_deg = 180 / pi * cph(ibridge)
-wrdata bridge_phase.txt phase_deg
 .endc
 .end

@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R8
      - A 1.2 ms loop deck takes about twice as long at the fast corner as at typical, and a 1.2 ms ripple deck would pass the 30-minute run limit.
      - misses the CI aim
-     - Only the loop deck is long. The supply and ripple decks start near the lock point, run 60 us and measure over the last 20 us. The loop deck runs at reltol 1e-3.
+     - Only the loop deck is long. The supply and ripple decks start near the lock point, run 60 us and measure over the last 20 us. The loop deck runs at reltol 1e-3 with trapezoidal integration and xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device. It took 42.8 minutes at tt and 28.1 minutes at ss in signoff sim. The 20 us window proved too short under supply ripple (pending row ripple_shift).
      - CI time and the loop deck's CPU time at each corner, in the README
    * - R9
      - rhigh's body capacitance lowers the .ac zero-phase frequency by about 4 percent at 2 um width, which eats the VCO's low margin if the VCO is sized to the ideal table.

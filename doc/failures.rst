@@ -80,6 +80,8 @@ Co-simulator restarted by an analysis ahead of the transient
 
 The loop bench first ran its .ac of the bridge and then the transient. d_cosim starts Icarus for the first analysis and cannot start it again, so the controller came up with no ports in the transient ('mismatched XSPICE/co-simulator input counts: 5/0') and a test deck hung. The loop bench now runs the transient first and the .ac after it.
 
+That order worked outside signoff, but once the loop deck ran through inside signoff (signoff sim at tt_1v20_27C and ss_1v08_m35C, 42.8 and 28.1 minutes), the .ac restarted the co-simulator with no ports and ngspice printed 'mismatched XSPICE/co-simulator input counts: 5/0' as a warning, which voids the run, so the whole conversion gave no figure. The .ac now runs in the loop bench's post step (measure/reference.py), as its own deck of the run's header and cells with bench/loop_reference.sp, and the post step runs it first. The reference bridge stays in the transient without a signal, because the runs on record were made with it.
+
 Bridge f0 from .ac after the transient
 --------------------------------------
 
@@ -99,15 +101,41 @@ The later part costs more because the first 40 us include the ramp, in which the
 
 The following were each measured on scratch copies of the deck at tt, over 40 to 60 us unless named.
 
-1. trtol 20 instead of 7 gave the same time points over the first 40 us, and a maximum step of 50 ns instead of 20 ns changed the CPU time by 2 percent or less. The time step is not set by the truncation error of the ring. A try of itl4 30 is not counted, because ngspice's option command between a stop and a resume of the transient did not take effect.
-2. The co-simulation's adc_bridge on ck costs time points. With it, each ck edge carried 40 to 80 steps of 30 to 100 ps (why was not found), and over 12 to 25 us the deck took 2.7 times as many time points as without the co-simulation (the adc_bridge alone gave the same count as the whole co-simulation). Without the co-simulation the run stopped at 25.3 us, and with the adc_bridge fed through a 100 ns RC it stopped in the supply ramp at 6.3 us. The steps at the ck edges had been keeping the divider's switching resolved, so the adc_bridge stays on ck.
+1. trtol 20 instead of 7 gave the same time points over the first 40 us, and a maximum step of 50 ns instead of 20 ns changed the CPU time by 2 percent or less. The conclusion drawn then, that the truncation error of the ring does not set the time step, was wrong: ngspice had set trtol to 1 in both runs (see 'trtol lowered by the co-simulation' below). A try of itl4 30 is not counted, because ngspice's option command between a stop and a resume of the transient did not take effect.
+2. The co-simulation's adc_bridge on ck costs time points. With it, each ck edge carried 40 to 80 steps of 30 to 100 ps (why was not found), and over 12 to 25 us the deck took 2.7 times as many time points as without the co-simulation (the adc_bridge alone gave the same count as the whole co-simulation). Without the co-simulation the run stopped at 25.3 us, and with the adc_bridge fed through a 100 ns RC it stopped in the supply ramp at 6.3 us. The steps at the ck edges had been keeping the divider's switching resolved, so the adc_bridge stays on ck. The extra time points were not the adc_bridge's own: any XSPICE device makes ngspice lower trtol to 1 (next entry).
 3. A wrapper of the controller with only gate and done as outputs, and the f0 reference bridge taken out of the transient, changed the time by less than the spread between runs.
 4. reltol 3e-3 saved a third of the CPU but moved the frequency by 0.4 percent, and with trapezoidal integration it stopped at 39.5 us.
 5. Trapezoidal integration at reltol 1e-3 saved 36 percent (89.6 s against 139 s for 40 to 60 us), and the VCO frequency agreed with gear within 0.005 percent over 30 to 60 us. The loop deck now uses it.
 
 With trapezoidal integration the loop deck at ss_1v08_m35C then stopped at 33.8 us. The clamp in watch mode showed the master latch of the divider's first counter flip-flop (its master and master_bar nodes at -0.69 V and 3.1 V in the first iterate of a step), so the divider's logic devices are now 8 um long instead of 2 um (0.5 um before this session), which cuts the current of its inner nodes 16-fold and slows their edges. With that, a scratch copy of the ss run went through 60 us.
 
-Even at about 4.5 s per simulated microsecond once locked, the 976.6 us gate takes over an hour of CPU at tt and about twice that at ff, where the VCO runs near 1.8 MHz. CI has 120 minutes in all, and a limit near the run time would make the outcome depend on the machine's load. The loop bench's limit is therefore 30 minutes, so that every corner stops at it in CI and the loop rows stay pending with that reason, and `make loop` runs the deck whole outside signoff.
+Even at about 4.5 s per simulated microsecond once locked, the 976.6 us gate took over an hour of CPU at tt and about twice that at ff, where the VCO runs near 1.8 MHz. The loop bench's limit was therefore 30 minutes, so that every corner stopped at it in CI, until the cause in the next entry was found.
+
+trtol lowered by the co-simulation
+----------------------------------
+
+ngspice lowers trtol from its default of 7 to 1 for the whole circuit as soon as the circuit holds an XSPICE device, and says so in one line of its log ('Reducing trtol to 1 for xspice 'A' devices'). The loop deck holds the co-simulated controller, so it ran at trtol 1 whatever its options said, which is why the trtol trial above changed nothing, and the extra time points put down to the adc_bridge were this override. The control variable xtrtol sets the value used instead.
+
+Scratch copies of the loop deck at tt_1v20_27C over 150 us (reltol 1e-3, trapezoidal, seven runs at a time on the 8 cores):
+
+======  ==============  ====================================
+xtrtol  CPU for 150 us  accepted points per us, 120 to 148 us
+======  ==============  ====================================
+1       981 s           299
+7       423 s           92
+15      300 s           not counted
+======  ==============  ====================================
+
+Over the same 150 us at xtrtol 7, the option itl4 30, abstol 1e-10, vntol 1e-5, a maximum step of 50 or 100 ns and gear integration gained nothing (gear took 717 s), and chgtol 1e-13 stopped at 81 us.
+
+Longer steps bring the runaway Newton iterates back. With xtrtol 7 the whole deck stopped with 'timestep too small' at 772 us at tt_1v20_27C and at 336.5 us at ss_1v08_m35C, and ran through at ff_1v32_125C (66.5 minutes). The clamp in watch mode (tools/osdi_clamp.c, which only logs) showed the divider's two clock lines at 3.3 V and -9.0 V in the first iterate of the step at ss where the run stopped. With xtrtol 15 the deck stopped at 284 us at tt. With xtrtol 4 the ss deck ran through (40.5 minutes), and with xtrtol 5 the tt deck ran through (49.5 minutes, count 927, count error 0 LSB, lock error -0.483 percent). The runs with xtrtol 3 and 4 at tt were ended without a stop at 740 and 854 us to free the cores. All of these are scratch copies of the deck outside signoff, seven or eight at a time on the 8 cores. The loop deck now sets xtrtol 5, and its limit in signoff/keet.toml is set between the tt run and the ff run (below). A run that stops is still possible at a corner or after a change of the circuit, because each stop is a single runaway iterate, and the stops reproduce exactly for one deck.
+
+Over 150 to 400 us at tt the mean frequency at xtrtol 7 was 948.33 kHz. The clean case of the ripple deck (reltol 1e-4, no co-simulation, started near the lock point) settled to 948.81 kHz with trapezoidal and 948.76 kHz with gear integration over 60 to 100 us, so the looser deck reads about 0.05 percent low.
+
+Drive-period jitter of the loop deck
+------------------------------------
+
+At reltol 1e-3 the loop deck's drive-period frequency jumps from one period to the next with a sigma of 0.34 percent (xtrtol 7, 150 to 400 us at tt), so it never stays within the 0.1 percent of the settling row. The ripple deck's clean case at reltol 1e-4 converges smoothly: a sigma of 0.038 percent (trapezoidal) and 0.033 percent (gear) over 60 to 100 us, and within 0.1 percent of its final value from about 55 us. The jumps are numerical. One percent of frequency error moves the integrator by Kd x 0.01 x T / Cint = 1.08 uA x 0.01 x 4.2 us / 10 pF = 4.5 mV in a drive period, so 0.34 percent is about 1.5 mV of charge error on out each period, which reltol 1e-3 allows on a node that swings about 130 mV within the period. The mean over a 976.6 us gate averages it (0.05 percent, above). The settling row cannot be judged on this deck, and the bench's settle_us now reads the end of the record, a lower bound, when the last drive period is still outside the tolerance, and says so in its log. A settling run at reltol 1e-4 without the co-simulation would cost about 8 s of CPU per simulated microsecond, about 27 minutes for 200 us at each corner, and is not built yet.
 
 Supply deck not run by signoff
 ------------------------------
@@ -131,6 +159,18 @@ Runs in which some blocks had a second, clean supply (scratch copies of the deck
 The fix filters out ahead of the sampler with 40 kOhm of rppd and 8 pF of cap_cmim (320 ns, 20 times down at 10 MHz). The sample capacitor is now 2 pF, a quarter of the filter capacitor, so a sample lands within about 5 percent of the filtered value, and the vctrl capacitor is 0.5 pF to keep the 4:1 transfer. In the ripple run the filtered node carried 1.45 mV at 10 MHz, and signoff sim ripple gave 0.012 percent at tt_1v20_27C. The change costs 5.5 pF of cap_cmim (about 3700 um2) and no supply current. The integrator's phase margin rose from 72.6 to 87.1 degrees at tt, because out no longer drives the hold capacitor during the sample.
 
 The filter delays the sample by about its time constant, onto the falling part of the integrator's ripple at twice the drive frequency, and the loop is less damped for it. From the initial condition of the deck at tt the clean run rang with a period of about eight drive periods and stayed within 0.1 percent of its final value from about 55 us on, against about 30 us before. Smaller sample and vctrl capacitors alone did not change the settling, and a filter of 20 kOhm rang with about 60 percent of the swing. The locked frequency over 60 to 99.9 us moved by 0.007 percent.
+
+Loop wander under supply ripple
+-------------------------------
+
+The CI rehearsal of commit 1494e8e read a ripple shift of 1.070 percent at tt_1v20_27C, on the 8 um divider and with the filter ahead of the hold. Scratch copies of the ripple deck at tt (trapezoidal, reltol 1e-4, 100 us) show why. Without ripple the drive-period frequency converges smoothly to 948.8 kHz. With the 50 mV ripple it swings between 935 and 957 kHz (plus or minus 1.1 percent) in a slow cycle of about nine drive periods, which is the loop's own ringing mode (two-step hold and filter) kept going by ripple that the sampled loop aliases down. The mean over 60 to 100 us is 948.910 kHz against 948.809 kHz clean, +0.011 percent, but the deck's window of 40 to 59.9 us holds only a fraction of one cycle, so its figure is the phase of the wander at that moment. A window over many cycles would cost several hundred microseconds a run at reltol 1e-4. Where the ripple now enters was not measured: the 2 um divider had given 0.012 percent in the same deck, so the 8 um divider's slower inner edges, whose delays follow vdd, are the first suspect, not yet tested. The row stays pending.
+
+Lock error grows with the drive frequency
+-----------------------------------------
+
+The loop bench in signoff sim (xtrtol 5) locked at -0.137 percent at ss_1v08_m35C (f0 150.64 kHz), -0.483 percent at tt_1v20_27C (238.43 kHz) and -1.930 percent at ff_1v32_125C (444.49 kHz). The three fit a constant of +0.89 percent and a slope of -0.63 percent per 100 kHz of f0 (-0.05, -0.60 and -1.89 percent from the fit). Scratch copies of the deck gave -0.126 percent at ss (xtrtol 4) and -1.526 percent at ff (xtrtol 7), so two decks that differ only in the step control differ by 0.4 percent at ff: the mean over the gate carries a numerical spread of a few tenths of a percent at reltol 1e-3, and the typical figure's margin of 0.017 percent lies inside it. The constant is near the +0.6 percent that the plan expects from the 7th and 9th harmonics, which the outer detector segments are to trim. The slope is a fixed delay: with 1.5 times the phase error, -0.63 percent per 100 kHz is an effective skew of about 6.6 ns between the drive edges at the bridge and the demodulation, against 0.3 ns in the plan's budget. Which path carries it (the drive inverters, the chopper buffers, the slices, the 8 um divider or the slow ck edges of the VCO) was not measured. The detector alone with ck from a source with 1 ns edges (scratch copies of the mismatch bench without mismatch) crosses zero at -0.214 percent at tt and -0.849 percent at ff, a slope of -0.31 percent per 100 kHz (about 3.3 ns) and an intercept of +0.52 percent. So about 3.3 ns of the skew lies in the divider, the drive, the bridge and the buffer, and the rest comes with the VCO's slow ck edges or the OTA in the closed loop.
+
+A 12 us run of that bench at ff (ck from the source, every phase and chopper line saved) points at the divider. Each phase rises 55 to 94 ns after the ck edge that clocks it: 81 to 94 ns for the counter phases p0, p90, p180 and p270, and 55 to 59 ns for the retimed p45, p135, p225 and p315. Against p0, the retimed phases therefore sit 5.5 to 6.0 degrees early (p45 at 39.5 degrees, p315 at 309.0), and p270 2.0 degrees early. The 8 um logic of the flip-flops makes clock-to-q tens of nanoseconds, and the counter flip-flops' outputs carry more load (the other flip-flops' inputs) than the retiming ones'. The phase lines are also loaded unequally: p0 and p180 drive a seven-finger centre drive inverter (about 190 fF of gate) and a strobe NAND of 8 um devices (about 130 fF), while p90 and p270 drive one chopper inverter (about 6 fF). The plan asks for drive and chopper buffers of the same cells with matched loads. A constant delay error of tens of nanoseconds is a phase error that grows with f0, as seen. The fix is not made yet: a last rank that retimes all eight phases alike, with fast output stages and equal loads on every phase line, would remove it, and needs the loop rerun at every corner. (The same bench at ss is not valid: its averaging window ends after its 36 us transient at f0 = 150.6 kHz.) In the same bench, 2 percent more length on both first detector segments moved the crossing against their own f0 by +0.76 percent and on both third segments by -0.72 percent, about 0.38 percent per percent of one outer segment, so the trim has range enough. ff misses lock_error_corners. The skew is to be removed first, because the trim cannot cancel a term that grows with frequency.
 
 Mismatch bench off the bridge centre
 ------------------------------------

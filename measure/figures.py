@@ -31,15 +31,20 @@ def period_average(edges, multiple=DRIVE_DIVISION):
 
 
 def settle_time(edges, final, tolerance=1e-3, origin=0.0):
-    """Time from origin until the period average stays within tolerance of final."""
+    """Time from origin until the period average stays within tolerance of final.
+
+    Returns the time and whether it settled. When the last period average is still
+    outside the tolerance, the time is the end of the record, a lower bound, and the
+    flag is False, so that the caller can say so."""
     starts, frequency = period_average(edges)
+    stop = starts[-1] + DRIVE_DIVISION / frequency[-1]
     outside = np.nonzero(np.abs(frequency / final - 1.0) > tolerance)[0]
     if len(outside) == 0:
-        return starts[0] - origin
+        return starts[0] - origin, True
     last = outside[-1]
     if last + 1 >= len(starts):
-        raise MeasurementError("the frequency never stays within tolerance of its final value")
-    return starts[last + 1] - origin
+        return stop - origin, False
+    return starts[last + 1] - origin, True
 
 
 def shift_pct(frequency, reference):

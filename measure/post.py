@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from . import figures
+from .reference import run_reference
 from .waveform import MeasurementError, read_columns, read_trace, rising_edges, falling_edges
 
 FAST_PERIODS = 32
@@ -43,10 +44,12 @@ def zero_phase_khz(path):
     return figures.zero_phase_frequency(data[:, 0], data[:, 1]) / 1e3
 
 
-def loop(folder):
-    """Lock error, settling and count error of the whole loop run."""
+def loop(folder, reference=run_reference):
+    """Lock error, settling and count error of the whole loop run.
+
+    reference simulates the f0 reference of the run and returns its phase file."""
+    f0_khz = zero_phase_khz(reference(folder))
     log = logged_values(folder / "run.log", ["count", "lock_start_us"])
-    f0_khz = zero_phase_khz(folder / "bridge_phase.txt")
     gate_time, gate = read_trace(folder / "gate.txt")
     opened = rising_edges(gate_time, gate)
     closed = falling_edges(gate_time, gate)
@@ -67,11 +70,14 @@ def loop(folder):
 
     locked = figures.mean_frequency(edges, gate_open, gate_close)
     final = figures.mean_frequency(edges, gate_close - 100e-6, gate_close)
-    settle = figures.settle_time(edges, final, origin=0.0)
+    settle, settled = figures.settle_time(edges, final, origin=0.0)
     print(f"f0_khz = {f0_khz:.4f}")
     print(f"f_lock_khz = {locked / 1e3:.4f}")
     print(f"error_pct = {figures.shift_pct(locked, 4e3 * f0_khz):.4f}")
     print(f"settle_us = {settle * 1e6:.3f}")
+    if not settled:
+        print("settle: the drive-period average was still more than 0.1 percent from its final"
+              " value at the end of the record, so settle_us is that end, a lower bound", file=sys.stderr)
     print(f"count_error_lsb = {figures.count_error(log['count'], edges, gate_open, gate_close):.0f}")
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure import figures, post
+from measure import figures, post, reference
 from measure.waveform import MeasurementError, falling_edges, read_trace, rising_edges
 
 CASES = Path(__file__).parent / "cases"
@@ -64,15 +64,17 @@ def test_mean_frequency_needs_a_whole_drive_period():
 def test_settle_time_of_a_frequency_step():
     time, value = swept_square(lambda t: np.where(t < 40e-6, 1.03e6, 1.0e6), 120e-6)
     edges = rising_edges(time, value)
-    settle = figures.settle_time(edges, 1.0e6, tolerance=1e-3)
+    settle, settled = figures.settle_time(edges, 1.0e6, tolerance=1e-3)
+    assert settled
     assert 40e-6 <= settle <= 40e-6 + 5e-6
 
 
-def test_settle_time_fails_when_never_settled():
+def test_settle_time_never_settled_gives_the_end_of_the_record():
     time, value = swept_square(lambda t: 1.0e6 + 20e3 * np.sin(2 * np.pi * 20e3 * t), 100e-6)
     edges = rising_edges(time, value)
-    with pytest.raises(MeasurementError):
-        figures.settle_time(edges, 1.0e6, tolerance=1e-3)
+    settle, settled = figures.settle_time(edges, 1.0e6, tolerance=1e-3)
+    assert not settled
+    assert edges[-5] < settle <= edges[-1] + 1e-9
 
 
 # shifts and worst picks
@@ -140,9 +142,14 @@ def make_loop_run(folder, log="loop_log.txt", vco=943.5e3, f0=235.785e3):
     write_trace(folder / "gate.txt", time, gate)
 
 
+def written_phase(folder):
+    """The reference's phase file as make_loop_run wrote it, in place of an .ac run."""
+    return folder / "bridge_phase.txt"
+
+
 def test_loop_post(tmp_path, capsys):
     make_loop_run(tmp_path)
-    post.loop(tmp_path)
+    post.loop(tmp_path, reference=written_phase)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["f0_khz"]) == pytest.approx(235.785, rel=1e-4)
     assert float(printed["error_pct"]) == pytest.approx(100 * (943.5 / (4 * 235.785) - 1), abs=2e-3)
@@ -151,7 +158,30 @@ def test_loop_post(tmp_path, capsys):
 
 def test_loop_post_fails_on_garbled_log(tmp_path):
     make_loop_run(tmp_path, log="loop_log_garbled.txt")
+    with pytest.raises(MeasurementError, match="count"):
+        post.loop(tmp_path, reference=written_phase)
+
+
+def test_loop_post_fails_without_its_run_deck(tmp_path):
+    make_loop_run(tmp_path)
     assert post.main(["loop", "--folder", str(tmp_path)]) == 1
+
+
+def test_reference_deck_keeps_the_run_header(tmp_path):
+    run_deck = tmp_path / "run.sp"
+    run_deck.write_text("* run at tt\n.lib models.lib mos_tt\n.param vdd=1.2\n.include cells.spice\n"
+                        "xdut vdd 0 ck vctrl keet\n.end\n")
+    deck = reference.reference_deck(run_deck).splitlines()
+    assert deck[:4] == ["* run at tt", ".lib models.lib mos_tt", ".param vdd=1.2", ".include cells.spice"]
+    assert "xdut vdd 0 ck vctrl keet" not in deck
+    assert any(line.startswith("xreference ") for line in deck)
+
+
+def test_reference_deck_needs_the_cells_line(tmp_path):
+    run_deck = tmp_path / "run.sp"
+    run_deck.write_text("* run at tt\n.lib models.lib mos_tt\nxdut vdd 0 ck vctrl keet\n.end\n")
+    with pytest.raises(MeasurementError, match="cells.spice"):
+        reference.reference_deck(run_deck)
 
 
 @pytest.mark.parametrize("low, high", [(0.998, 1.001), (1.001, 0.998)])

@@ -28,14 +28,17 @@ def header(name):
     ]
 
 
-def cell_views(config):
-    """Netlist of each cell as signoff/keet.toml simulates it: extracted where drawn."""
+def cell_views(config, folder):
+    """Netlist of each cell as signoff/keet.toml simulates it: extracted where drawn.
+
+    Each run extracts into its own folder, so runs at several corners can go at once."""
     library = config["library"]
     views = {cell: library["schematic"].format(cell=cell) for cell in library["cells"]}
     for cell in config.get("cell", []):
         if "layout" in cell:
-            subprocess.run(["signoff", "extract", "signoff/keet.toml", cell["name"]], cwd=ROOT, check=True)
-            views[cell["name"]] = f"build/extracted/{cell['name']}.spice"
+            subprocess.run(["signoff", "extract", "signoff/keet.toml", cell["name"],
+                            "--out", str(folder / "extract"), "--to", str(folder)], cwd=ROOT, check=True)
+            views[cell["name"]] = str((folder / f"{cell['name']}.spice").relative_to(ROOT))
         elif "schematic" in cell:
             views[cell["name"]] = cell["schematic"]
     return views
@@ -66,8 +69,10 @@ def main():
     # write the loop bench at the corner with its cells
     deck = (ROOT / "bench" / "loop.sp").read_text().replace("$ROOT", str(ROOT)).splitlines()
     config = tomllib.loads((ROOT / "signoff" / "keet.toml").read_text())
-    cells = [f".include {ROOT}/{view}" for view in cell_views(config).values()]
-    (folder / "run.sp").write_text("\n".join(deck[:1] + header(corner) + cells + deck[1:]) + "\n")
+    # the cells go into cells.spice, as in signoff's runs, where the post step's f0 reference finds them
+    cells = [f".include {ROOT}/{view}" for view in cell_views(config, folder).values()]
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n")
+    (folder / "run.sp").write_text("\n".join(deck[:1] + header(corner) + [".include cells.spice"] + deck[1:]) + "\n")
 
     # simulate, then measure as the bench's post step does
     environment = dict(os.environ, OSDI_CLAMP_LOW="-0.6", OSDI_CLAMP_HIGH="1.9", PDK="ihp-sg13g2")
@@ -82,7 +87,7 @@ def main():
         if " = " in line and line.split(" = ")[0] in ("idd_ua", "vctrl_min_v", "vctrl_max_v", "ota_out_min_v", "ota_out_max_v", "count"):
             print(line.strip())
     return subprocess.run([sys.executable, "-m", "measure.post", "loop", "--folder", str(folder)],
-                          cwd=ROOT).returncode
+                          cwd=ROOT, env=environment).returncode
 
 
 if __name__ == "__main__":

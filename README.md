@@ -14,18 +14,18 @@ KEET is a resistor-based temperature sensor IP for IHP SG13G2 (sg13_lv devices, 
   +---------------------------------------------------------------------------------------------+
 ```
 
-Every block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts (see their sections). The block rows hold at every corner. The loop runs without stopping at tt and ss, but a whole fast conversion needs more CPU than CI can give it, so the loop rows have no figure in CI yet. The state of each row is in the table below and in `signoff/pending`.
+Every block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts (see their sections). The block rows hold at every corner. The whole loop, with the controller co-simulated, locks and makes a fast conversion at tt and ss with a count within 1 LSB of the VCO edges, and locks within 0.5 percent of four times the bridge's f0 at typical. The state of each row is in the table below and in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the CI rehearsal of commit 1494e8e (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF OPEN. The figures come from the schematic, except that keet_cb is simulated extracted wherever a bench instantiates it whole, and keet_bridge is simulated as its view of one rhigh a half segment.
+The loop rows (the first four) are from `signoff sim signoff/keet.toml loop` at each corner, run on the loop deck as committed (xtrtol 5) before its f0 reference moved to the post step, which then measured those runs. Every other figure is from the CI rehearsal of commit 1494e8e (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF OPEN. The figures come from the schematic, except that keet_cb is simulated extracted wherever a bench instantiates it whole, and keet_bridge is simulated as its view of one rhigh a half segment.
 
 | row | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state |
 |---|---|---|---|---|---|
-| function (count error) | at most 1 LSB | stopped at the 30-minute limit | stopped at the limit | stopped at the limit | pending |
-| lock error | 0.5 % typical, 1.5 % corners | stopped at the limit | stopped at the limit | stopped at the limit | pending |
-| settling from a supply ramp | at most 150 us | stopped at the limit | stopped at the limit | stopped at the limit | pending |
-| supply current | at most 100 uA | stopped at the limit | | | pending |
+| function (count error) | at most 1 LSB | 0 LSB (count 927) | 0 LSB (count 588) | 0 LSB (count 1703) | met |
+| lock error | 0.5 % typical, 1.5 % corners | -0.483 % | -0.137 % | -1.930 % | typical met, corners pending |
+| settling from a supply ramp | at most 150 us | not settled by 1088.8 us (numerical jitter) | not settled by 1085.4 us | not settled by 1089.4 us | pending |
+| supply current (row at typical) | at most 100 uA | 46.1 uA | 27.5 uA | 108.7 uA | met |
 | supply sensitivity | at most 0.25 % | not run by signoff | not run by signoff | not run by signoff | pending (tool) |
 | ripple shift | at most 0.1 % | 1.070 % | 1.828 % | 0.045 % | pending |
 | lock-error sigma (30 seeds) | at most 0.3 % | 0.205 % | | | met |
@@ -42,7 +42,7 @@ Every figure below is from the CI rehearsal of commit 1494e8e (`bash .ci/run` on
 
 The drawn blocks have their own configurations: signoff/keet_bridge.toml holds the extracted bridge centre (+0.38 %), and signoff/keet_cb.toml the extracted input resistance (0.075 %, 0.111 % and 0.062 % of its segment at tt, ss and ff). With the drawn units in series the bridge's schematic centre is +0.95 %. doc/crossings.rst has every block bench at the crossings of MOS and passive corners (`make crossings`, run once outside CI on the design before the 8 um divider and the OTA's filter ahead of the hold). All 58 figures were met there.
 
-The loop deck runs at reltol 1e-3 with trapezoidal integration. It costs about 4.5 s of CPU per simulated microsecond at tt once locked (scratch copies of the deck on a loaded machine), so its 1.09 ms takes over an hour at tt and about twice that at ff, where the VCO runs near 1.8 MHz. A scratch copy of the deck at ss_1v08_m35C ran 60 us without stopping, and the signoff sim runs at tt and ss ran over 50 minutes of CPU without stopping before they were ended. doc/failures.rst ('Loop deck too slow for CI') has the measurements and the attempts.
+The loop deck runs at reltol 1e-3 with trapezoidal integration, and sets xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device, which cost 2.3 times the CPU (doc/failures.rst, 'trtol lowered by the co-simulation'). Its 1.09 ms took 42.8 minutes at tt_1v20_27C and 28.1 minutes at ss_1v08_m35C in signoff sim with two or three simulations on the 8 cores (2.36 and 1.55 s of CPU per simulated microsecond), and 49.5 minutes at tt in a scratch copy with eight at a time. At ff_1v32_125C the VCO runs near 1.74 MHz, and the deck took 55.6 minutes (3.06 s/us). At reltol 1e-3 the mean over the gate also carries a numerical spread: a scratch copy at xtrtol 7 read -1.526 % at ff against -1.930 % here. Each drive period also carries a numerical jitter of 0.34 percent (sigma), which keeps the settling row from being judged on this deck.
 
 Hand checks of the block figures: the detector gain is 2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA at tt, scaled by vdd/R to 0.69 uA at ss and 2.08 uA at ff. The gain per drive period is 0.8 Kd K_vco / (Cint f0 4 f0), 0.59 at tt by hand and 0.592 simulated. The buffer's input resistance (244 ohm at tt) is below a hand figure of about 300 ohm for a lone slice (311 ohm simulated), and the difference is not explained yet. The lock-error sigma of 0.205 percent is above the 0.16 percent root sum of the mismatch budget, and its samples spread the detector gain by 4.6 percent (sigma), where R and C alone would give well under 1 percent. Neither is explained yet.
 
@@ -50,17 +50,17 @@ Hand checks of the block figures: the detector gain is 2 x 1.56 uA x 2/pi x 0.82
 
 You need the machine's tools on PATH: ngspice 45 with the kit's OSDI models under PDK_ROOT, Icarus Verilog, Magic, a C compiler, GNU make, Python 3 with numpy, scipy, pytest and the klayout module, and the `signoff` command. `signoff` is the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off.
 
-Run the loop at typical, which ramps the supply, locks and makes one fast conversion, and prints the locked frequency (`f_lock_khz`), the lock error against four times the bridge's .ac zero-phase frequency (`error_pct`), the count (`count`) and its error against the VCO edges (`count_error_lsb`):
+Run the loop at typical, which ramps the supply, locks and makes one fast conversion, and prints the loop rows and then the locked frequency (`f_lock_khz`), the lock error against four times the bridge's .ac zero-phase frequency (`error_pct`) and the count error against the VCO edges (`count_error_lsb`):
 
     make loop
 
-This runs the loop bench outside signoff at tt_1v20_27C (`make loop CORNER=ss_1v08_m35C` for another corner), with the cells as signoff/keet.toml simulates them: keet_cb extracted from its layout and keet_bridge as one rhigh a half segment. It simulates 1.09 ms of the whole IP with the controller co-simulated in Icarus and takes over an hour of CPU at typical, because the kit's PSP103 evaluations dominate and every ck edge switches the divider, the drive and the choppers. Inside signoff the loop bench is limited to 30 minutes, so its rows are pending (doc/failures.rst, 'Loop deck too slow for CI').
+This runs `signoff sim signoff/keet.toml loop` at tt_1v20_27C (`make loop CORNER=ss_1v08_m35C` for another corner), with the cells as signoff/keet.toml simulates them: keet_cb extracted from its layout and keet_bridge as one rhigh a half segment. It simulates 1.09 ms of the whole IP with the controller co-simulated in Icarus and takes about 45 minutes at typical, because the kit's PSP103 evaluations dominate and every ck edge switches the divider, the drive and the choppers. The count itself is in the run's log (`count = 927` at typical).
 
 Run the measurement tests and the whole sign-off, and print the open items:
 
     make test
 
-`bash .ci/run` checks the tools, installs the Python packages and then runs `make test`, which draws both layouts, builds the controller and runs `signoff run` on signoff/keet.toml, signoff/keet_bridge.toml and signoff/keet_cb.toml. The CI rehearsal of commit 1494e8e took 74 minutes on 8 cores: the loop runs at the three corners stop at their 30-minute limit, the ripple and mismatch benches take about as long, and the two planted circuit faults take 17 minutes more after the other checks, most of it the loopgain bench.
+`bash .ci/run` checks the tools, installs the Python packages and then runs `make test`, which draws both layouts, builds the controller and runs `signoff run` on signoff/keet.toml, signoff/keet_bridge.toml and signoff/keet_cb.toml. The loop bench now runs a whole conversion at each corner, about 45 minutes at tt and about an hour at ff when it shares the cores with the other benches, under a limit of 95 minutes. CI therefore takes longer than the 74 minutes of the CI rehearsal of commit 1494e8e on 8 cores, in which the loop stopped at a 30-minute limit at every corner, the ripple and mismatch benches took about as long, and the two planted circuit faults took 17 minutes more after the other checks, most of it the loopgain bench.
 
 `make loop-clamped` runs the same loop with the kit's PSP103 and R3-CMC behind a Newton clamp (tools/osdi_clamp.c). It is a diagnostic of simulation stops and is not a sign-off.
 
@@ -103,10 +103,10 @@ To redraw the picture, run `$PYTHON_EXE layout/keet_cb_png.py` after `make layou
 |---|---|
 | spice/ | one leaf cell a file (keet_bias, keet_vco, keet_div, keet_drive, keet_bridge, keet_cb, keet_ota) and the top level keet.spice |
 | rtl/ | the conversion controller keet_conv.sv and its d_cosim wrapper |
-| bench/ | the ngspice benches that signoff runs |
+| bench/ | the ngspice benches that signoff runs, and the f0 reference that the loop bench's post step runs |
 | measure/ | the Python measurements that the benches call as their post step |
 | tests/ | pytest cases of the measurements, with their hand-written inputs in tests/cases/ |
-| tools/ | the loop run outside signoff (plain or clamped) and the Newton clamp for the kit's compiled models (a diagnostic) |
+| tools/ | the loop deck run outside signoff (plain or clamped, for diagnosis) and the Newton clamp for the kit's compiled models, which logs or pulls back runaway iterates |
 | layout/ | the Magic Tcl scripts of the bridge and the current buffer, the bridge's implant step and the picture scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the design review and the design failures |
