@@ -18,7 +18,7 @@ Every block is a hand-written transistor schematic, and keet_bridge and keet_cb 
 
 ## Results
 
-The loop rows (the first four) are from `signoff sim signoff/keet.toml loop` at each corner, run on the loop deck as committed (xtrtol 5) before its f0 reference moved to the post step, which then measured those runs. Every other figure is from the CI rehearsal of commit 1494e8e (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF OPEN. The figures come from the schematic, except that keet_cb is simulated extracted wherever a bench instantiates it whole, and keet_bridge is simulated as its view of one rhigh a half segment.
+Every figure below is from the CI rehearsal of commit d237711 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF OPEN, with 13 of 23 spec items met and every failure on the pending list. Its loop figures are the same to the last digit as those of `signoff sim signoff/keet.toml loop` at each corner before the commit, and its block figures as those of the CI rehearsal of commit 1494e8e. The figures come from the schematic, except that keet_cb is simulated extracted wherever a bench instantiates it whole, and keet_bridge is simulated as its view of one rhigh a half segment.
 
 | row | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The loop rows (the first four) are from `signoff sim signoff/keet.toml loop` at 
 
 The drawn blocks have their own configurations: signoff/keet_bridge.toml holds the extracted bridge centre (+0.38 %), and signoff/keet_cb.toml the extracted input resistance (0.075 %, 0.111 % and 0.062 % of its segment at tt, ss and ff). With the drawn units in series the bridge's schematic centre is +0.95 %. doc/crossings.rst has every block bench at the crossings of MOS and passive corners (`make crossings`, run once outside CI on the design before the 8 um divider and the OTA's filter ahead of the hold). All 58 figures were met there.
 
-The loop deck runs at reltol 1e-3 with trapezoidal integration, and sets xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device, which cost 2.3 times the CPU (doc/failures.rst, 'trtol lowered by the co-simulation'). Its 1.09 ms took 42.8 minutes at tt_1v20_27C and 28.1 minutes at ss_1v08_m35C in signoff sim with two or three simulations on the 8 cores (2.36 and 1.55 s of CPU per simulated microsecond), and 49.5 minutes at tt in a scratch copy with eight at a time. At ff_1v32_125C the VCO runs near 1.74 MHz, and the deck took 55.6 minutes (3.06 s/us). At reltol 1e-3 the mean over the gate also carries a numerical spread: a scratch copy at xtrtol 7 read -1.526 % at ff against -1.930 % here. Each drive period also carries a numerical jitter of 0.34 percent (sigma), which keeps the settling row from being judged on this deck.
+The loop deck runs at reltol 1e-3 with trapezoidal integration, and sets xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device, which cost 2.3 times the CPU (doc/failures.rst, 'trtol lowered by the co-simulation'). In the CI rehearsal of commit d237711 its 1.09 ms took 32.9 minutes at tt_1v20_27C, 21.1 minutes at ss_1v08_m35C and 57.5 minutes at ff_1v32_125C, where the VCO runs near 1.74 MHz, with its post step (1.81, 1.16 and 3.17 s of wall time per simulated microsecond, sharing the 8 cores with the other benches). signoff sim of the same deck took 42.8, 28.1 and 55.6 minutes (2.36, 1.55 and 3.06 s of CPU per simulated microsecond) on a machine that was running other simulations, and a scratch copy at tt with eight at a time 49.5 minutes. At reltol 1e-3 the mean over the gate also carries a numerical spread: a scratch copy at xtrtol 7 read -1.526 % at ff against -1.930 % here. Each drive period also carries a numerical jitter of 0.34 percent (sigma), which keeps the settling row from being judged on this deck.
 
 Hand checks of the block figures: the detector gain is 2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA at tt, scaled by vdd/R to 0.69 uA at ss and 2.08 uA at ff. The gain per drive period is 0.8 Kd K_vco / (Cint f0 4 f0), 0.59 at tt by hand and 0.592 simulated. The buffer's input resistance (244 ohm at tt) is below a hand figure of about 300 ohm for a lone slice (311 ohm simulated), and the difference is not explained yet. The lock-error sigma of 0.205 percent is above the 0.16 percent root sum of the mismatch budget, and its samples spread the detector gain by 4.6 percent (sigma), where R and C alone would give well under 1 percent. Neither is explained yet.
 
@@ -60,7 +60,7 @@ Run the measurement tests and the whole sign-off, and print the open items:
 
     make test
 
-`bash .ci/run` checks the tools, installs the Python packages and then runs `make test`, which draws both layouts, builds the controller and runs `signoff run` on signoff/keet.toml, signoff/keet_bridge.toml and signoff/keet_cb.toml. The loop bench now runs a whole conversion at each corner, about 45 minutes at tt and about an hour at ff when it shares the cores with the other benches, under a limit of 95 minutes. CI therefore takes longer than the 74 minutes of the CI rehearsal of commit 1494e8e on 8 cores, in which the loop stopped at a 30-minute limit at every corner, the ripple and mismatch benches took about as long, and the two planted circuit faults took 17 minutes more after the other checks, most of it the loopgain bench.
+`bash .ci/run` checks the tools, installs the Python packages and then runs `make test`, which draws both layouts, builds the controller and runs `signoff run` on signoff/keet.toml, signoff/keet_bridge.toml and signoff/keet_cb.toml. The CI rehearsal of commit d237711 took 73.6 minutes on 8 cores: 57.6 minutes for the spec rows, set by the loop run at ff (57.5 minutes under its limit of 95), then 15.3 minutes for the two planted circuit faults, most of it the loopgain bench, and less than a minute for the two drawn blocks.
 
 `make loop-clamped` runs the same loop with the kit's PSP103 and R3-CMC behind a Newton clamp (tools/osdi_clamp.c). It is a diagnostic of simulation stops and is not a sign-off.
 
