@@ -14,7 +14,7 @@ KEET is a resistor-based temperature sensor IP for IHP SG13G2 (sg13_lv devices, 
   +---------------------------------------------------------------------------------------------+
 ```
 
-Every block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts (see their sections). The block rows hold at every corner. The whole loop, with the controller co-simulated, locks and makes a fast conversion at tt and ss with a count within 1 LSB of the VCO edges, and locks within 0.5 percent of four times the bridge's f0 at typical. The state of each row is in the table below and in `signoff/pending`.
+Every block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts (see their sections). The block rows hold at every corner. The whole loop, with the controller co-simulated, locks and makes a fast conversion at every corner with a count within 1 LSB of the VCO edges, and locks within 0.5 percent of four times the bridge's f0 at typical (at ff it misses the 1.5 percent of the corners). The state of each row is in the table below and in `signoff/pending`.
 
 ## Results
 
