@@ -172,6 +172,31 @@ The loop bench in signoff sim (xtrtol 5) locked at -0.137 percent at ss_1v08_m35
 
 A 12 us run of that bench at ff (ck from the source, every phase and chopper line saved) points at the divider. Each phase rises 55 to 94 ns after the ck edge that clocks it: 81 to 94 ns for the counter phases p0, p90, p180 and p270, and 55 to 59 ns for the retimed p45, p135, p225 and p315. Against p0, the retimed phases therefore sit 5.5 to 6.0 degrees early (p45 at 39.5 degrees, p315 at 309.0), and p270 2.0 degrees early. The 8 um logic of the flip-flops makes clock-to-q tens of nanoseconds, and the counter flip-flops' outputs carry more load (the other flip-flops' inputs) than the retiming ones'. The phase lines are also loaded unequally: p0 and p180 drive a seven-finger centre drive inverter (about 190 fF of gate) and a strobe NAND of 8 um devices (about 130 fF), while p90 and p270 drive one chopper inverter (about 6 fF). The plan asks for drive and chopper buffers of the same cells with matched loads. A constant delay error of tens of nanoseconds is a phase error that grows with f0, as seen. The fix is not made yet: a last rank that retimes all eight phases alike, with fast output stages and equal loads on every phase line, would remove it, and needs the loop rerun at every corner. (The same bench at ss is not valid: its averaging window ends after its 36 us transient at f0 = 150.6 kHz.) In the same bench, 2 percent more length on both first detector segments moved the crossing against their own f0 by +0.76 percent and on both third segments by -0.72 percent, about 0.38 percent per percent of one outer segment, so the trim has range enough. ff misses lock_error_corners. The skew is to be removed first, because the trim cannot cancel a term that grows with frequency.
 
+Equal retiming rank for the eight phases (first attempt on lock_skew)
+---------------------------------------------------------------------
+
+A 12 us run of the detector at ff_1v32_125C with ck from a source (scratch copies of the mismatch bench without mismatch, every phase and drive line saved) explained the skew of the entry above. The counter flip-flops are slower because their q carries the master of a retiming flip-flop, which is transparent while they switch, and the p0 and p180 lines carry the seven-finger centre drive inverter and a strobe gate. So the centre segment's drive edges at dp2 and dn2 came 7.3 ns after its chopper lines p90 and p270, while the outer segments were within 1 ns. The local clock lines were not the cause: clock and clock_bar switch 1.5 to 6.3 ns after ck.
+
+The attempt, built and simulated but not adopted:
+
+- keet_div: the 2-bit counter drives, through two buffers, a last rank of eight equal flip-flops, each with its own line buffer. p0, p90, p180 and p270 are retimed on the rising ck edge and the other four on the falling edge, so each segment's drive and chopper phases come from the same rank. The strobe gates take the flip-flops' q_bar instead of the phase lines, and p0, p90, p180 and p270 carry dummy inputs so that every line sees the same load.
+- keet_drive: a pre-inverter on every phase line (fan-out about five, the centre one 7/5 wider), so each line carries one small drive input, as each carries one chopper inverter in keet_cb.
+
+What it gave:
+
+- Phase edges at ff, ck from the source: 57 to 72 ns after the ck edge on the rising rank and 63 to 64 ns on the falling rank. Each segment's drive edges now come 0.5 to 1.9 ns after its chopper lines, against 7.3 ns before on the centre segment.
+- Detector zero with ck from the source and op and on held at 0.82 V (drive periods 4 to 8, scratch): +0.360, +0.195 and +0.282 percent at ss, tt and ff, against +0.036, -0.214 and -0.888 percent before. The term that grew with f0 is gone from this bench.
+- The whole loop, signoff sim of the loop bench with the attempt in place: +0.127 percent at ss_1v08_m35C (count 590, 0 LSB, 28.9 uA), and -0.518 percent at tt_1v20_27C (count 926, 0 LSB, 48.1 uA). At ff_1v32_125C the run did not end within the bench's 95 minutes, and signoff stopped it. The typical figure misses its 0.5 percent by 0.018 percent, against -0.483 percent before. At ss the drive-period average stayed within 0.1 percent from 890 us, where the present design never settled.
+- Run time: the divider has 10 flip-flops instead of 4, about 40 percent more devices in the loop. The ss and tt runs took 49 and 72 minutes, against 28.1 and 42.8 minutes for the present design in signoff sim, with up to seven other simulations on the 8 cores.
+- With 50 mV of ripple (scratch copy of the ripple deck at tt, 120 us, gear and reltol 1e-4) the drive-period frequency swung between 934 and 970 kHz. The mean over 40 to 120 us moved by +0.34 percent and over the deck's window of 40 to 59.9 us by +1.31 percent. Ten slow flip-flops now set the phase edges, and each edge's delay follows the supply (entry 'Loop wander under supply ripple').
+
+Why the loop did not follow the detector bench: with keet_ota in place of the held op and on (ck still from the source, the integrator's drift over drive periods 4 to 8 read at the same phase of out), the detector's zero with the present divider is -0.21, -0.56 and -1.60 percent at ss, tt and ff, close to the loop's -0.137, -0.483 and -1.930 percent. With the attempt it is -0.49 percent at tt and -1.70 percent at ff. So the term that grows with f0 is made between the buffer and the integrator, and the held bench's skew is not what the loop sees (entry 'Detector zero moved by the integrator'). The attempt is not in the design: it costs the typical row and the loop bench's run time, and with the integrator in place it does not move the zero at ff. The next attempt is the integrator's term, then the rank of eight as latches (a falling-edge latch rank feeding a rising-edge latch rank gives the same edges with half the devices).
+
+Detector zero moved by the integrator
+-------------------------------------
+
+Held at 0.82 V by sources, op and on hide two effects that the loop has. In the runs with keet_ota in place at tt (above), op and on averaged 0.82165 and 0.82323 V, 1.58 mV apart. With the sources set to those two levels, the held bench's zero at tt moved from +0.195 to -0.094 percent: the buffer's outputs draw 3.1 nA more on one side for 1.58 mV, a differential output resistance of about 0.5 MOhm (the class-A sources on the common-gate drains, seen through the commutators as a plain load, which the chopping does not cancel). The remaining -0.40 percent is not explained. At ff op and on sit at 1.0125 and 1.0147 V, 2.2 mV apart, where the held bench holds them at 0.82 V, so that bench is not at the loop's operating point there. The integrator's inputs carry the ripple of the commutated current at twice the drive frequency, and the drains' capacitance is switched between op and on at every commutation. An ideal 20 pF capacitor from op to on, which takes most of the differential part of that ripple, moved the zero only from -0.56 to -0.49 percent at tt and from -1.60 to -1.45 percent at ff (same scratch bench, present divider), so that ripple is not the main term either. The OTA's offset is random as well as systematic, and the mismatch bench holds op and on, so the lock-error sigma over 30 seeds does not hold this term yet. At 0.5 MOhm, 1 mV of OTA offset is about 0.18 percent of lock error at tt.
+
 Mismatch bench off the bridge centre
 ------------------------------------
 

@@ -44,6 +44,8 @@ The drawn blocks have their own configurations: signoff/keet_bridge.toml holds t
 
 The loop deck runs at reltol 1e-3 with trapezoidal integration, and sets xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device, which cost 2.3 times the CPU (doc/failures.rst, 'trtol lowered by the co-simulation'). In the CI rehearsal of commit d237711 its 1.09 ms took 32.9 minutes at tt_1v20_27C, 21.1 minutes at ss_1v08_m35C and 57.5 minutes at ff_1v32_125C, where the VCO runs near 1.74 MHz, with its post step (1.81, 1.16 and 3.17 s of wall time per simulated microsecond, sharing the 8 cores with the other benches). signoff sim of the same deck took 42.8, 28.1 and 55.6 minutes (2.36, 1.55 and 3.06 s of CPU per simulated microsecond) on a machine that was running other simulations, and a scratch copy at tt with eight at a time 49.5 minutes. At reltol 1e-3 the mean over the gate also carries a numerical spread: a scratch copy at xtrtol 7 read -1.526 % at ff against -1.930 % here. Each drive period also carries a numerical jitter of 0.34 percent (sigma), which keeps the settling row from being judged on this deck.
 
+Where the lock error comes from is only partly known. Scratch runs of the detector with ck from a source (the mismatch bench's circuit without mismatch, outside signoff, schematic with keet_cb extracted) cross zero at +0.04, -0.21 and -0.89 percent at ss, tt and ff with op and on held at 0.82 V, and at -0.21, -0.56 and -1.60 percent with keet_ota in their place, close to the loop's figures. So the term that grows with f0 comes between the buffer and the integrator: at tt the OTA holds op and on 1.58 mV apart, and the buffer's outputs have a differential resistance of about 0.5 MOhm, which accounts for -0.29 percent; the rest is not explained. A divider whose eight phases all come from equal flip-flops removed a 7.3 ns skew of the centre segment at ff, but did not move the zero with the integrator in place, cost the typical row and ran longer than the loop bench's limit at ff, so it is not in the design (doc/failures.rst, 'Equal retiming rank for the eight phases' and 'Detector zero moved by the integrator').
+
 Hand checks of the block figures: the detector gain is 2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA at tt, scaled by vdd/R to 0.69 uA at ss and 2.08 uA at ff. The gain per drive period is 0.8 Kd K_vco / (Cint f0 4 f0), 0.59 at tt by hand and 0.592 simulated. The buffer's input resistance (244 ohm at tt) is below a hand figure of about 300 ohm for a lone slice (311 ohm simulated), and the difference is not explained yet. The lock-error sigma of 0.205 percent is above the 0.16 percent root sum of the mismatch budget, and its samples spread the detector gain by 4.6 percent (sigma), where R and C alone would give well under 1 percent. Neither is explained yet.
 
 ## Quick start
