@@ -197,6 +197,13 @@ Detector zero moved by the integrator
 
 Held at 0.82 V by sources, op and on hide two effects that the loop has. In the runs with keet_ota in place at tt (above), op and on averaged 0.82165 and 0.82323 V, 1.58 mV apart. With the sources set to those two levels, the held bench's zero at tt moved from +0.195 to -0.094 percent: the buffer's outputs draw 3.1 nA more on one side for 1.58 mV, a differential output resistance of about 0.5 MOhm (the class-A sources on the common-gate drains, seen through the commutators as a plain load, which the chopping does not cancel). The remaining -0.40 percent is not explained. At ff op and on sit at 1.0125 and 1.0147 V, 2.2 mV apart, where the held bench holds them at 0.82 V, so that bench is not at the loop's operating point there. The integrator's inputs carry the ripple of the commutated current at twice the drive frequency, and the drains' capacitance is switched between op and on at every commutation. An ideal 20 pF capacitor from op to on, which takes most of the differential part of that ripple, moved the zero only from -0.56 to -0.49 percent at tt and from -1.60 to -1.45 percent at ff (same scratch bench, present divider), so that ripple is not the main term either. The OTA's offset is random as well as systematic, and the mismatch bench holds op and on, so the lock-error sigma over 30 seeds does not hold this term yet. At 0.5 MOhm, 1 mV of OTA offset is about 0.18 percent of lock error at tt.
 
+Systematic offset of the integrator
+-----------------------------------
+
+The 1.58 mV between op and on in the entry above is the OTA's own systematic offset, and a hand calculation from its operating point (.op of the ota bench's integrator at tt, on at vdd - 0.37 V) accounts for it. The output stage's sink (8 um / 2 um on nbias) carries 7.56 uA, 6.5 times the tail's 1.16 uA, where the driver-to-mirror ratio of 8 asks for 4 times (4.63 uA at equal gate voltages). The driver then needs a gate voltage of 0.444 V against the mirror's 0.405 V, so the first stage's output sits 39 mV below the mirror node. With a first-stage gain of gm1 / (gds_in + gds_mirror) = 16.0 / (0.85 + 0.06) = 17.6, that is 39 / 17.6 = 2.2 mV at the input, as simulated (op - on = -2.20 mV). The sink's drain sits about 0.8 V above its source while the tail's sits near 0, so drain-induced barrier lowering gives it more current than its width ratio.
+
+With the sink at 5 um the same .op reads -0.47, -0.06 and +1.06 mV at ss, tt and ff (against -1.91, -2.20 and -2.67 mV at 8 um), and the output stage carries 4.04 uA instead of 7.56 uA at tt. The detector with keet_ota in place and ck from a source (scratch bench of the entry above, present divider) then crosses zero at -0.33 percent at tt and -0.84 percent at ff, against -0.56 and -1.60 percent. The change is not in the design yet. signoff sim of the loop bench with it (a scratch copy of the project) locked at -0.202 percent at tt_1v20_27C (count 930, 0 LSB, 42.8 uA, against -0.483 percent and 46.1 uA), but stopped at ff_1v32_125C with 'timestep too small' at 388.3 us, so the deck's single-iterate stops (entry 'trtol lowered by the co-simulation') come back with this change of the circuit, and the ota and loop-gain benches were not rerun with it. What is left at ff after the offset is the unexplained term of the entry above.
+
 Mismatch bench off the bridge centre
 ------------------------------------
 
