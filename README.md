@@ -18,7 +18,7 @@ Every block is a hand-written transistor schematic, and keet_bridge and keet_cb 
 
 ## Results
 
-Every figure below is from the CI rehearsal of commit d237711 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF OPEN, with 13 of 23 spec items met and every failure on the pending list. Its loop figures are the same to the last digit as those of `signoff sim signoff/keet.toml loop` at each corner before the commit, and its block figures as those of the CI rehearsal of commit 1494e8e. The CI rehearsal of commit 0be8500, whose circuits are the same, passed in 99.8 minutes and gave every figure of the table again to the last digit. It shared the 8 cores with up to four scratch simulations for its first hour, so its loop took 55.6, 39.8 and 81.6 minutes at tt, ss and ff, against a bench limit of 95 minutes. The figures come from the schematic, except that keet_cb is simulated extracted wherever a bench instantiates it whole, and keet_bridge is simulated as its view of one rhigh a half segment.
+Every figure below is from the CI rehearsal of commit d237711 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), whose `signoff run signoff/keet.toml` ran every bench at the three corners of the locked limits and ended SIGNOFF OPEN, with 13 of 23 spec items met and every failure on the pending list. Its loop figures are the same to the last digit as those of `signoff sim signoff/keet.toml loop` at each corner before the commit, and its block figures as those of the CI rehearsal of commit 1494e8e. The CI rehearsal of commit 0be8500, whose circuits are the same, passed in 99.8 minutes and gave every figure of the table again to the last digit. It shared the 8 cores with up to seven scratch simulations for its first hour, so its loop took 55.6, 39.8 and 81.6 minutes at tt, ss and ff, against a bench limit of 95 minutes. The figures come from the schematic, except that keet_cb is simulated extracted wherever a bench instantiates it whole, and keet_bridge is simulated as its view of one rhigh a half segment.
 
 | row | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state |
 |---|---|---|---|---|---|
