@@ -202,7 +202,7 @@ Systematic offset of the integrator
 
 The 1.58 mV between op and on in the entry above is mostly the OTA's own systematic offset, 2.2 mV at the ota bench's operating point, and a hand calculation from that operating point (.op of the ota bench's integrator at tt, on at vdd - 0.37 V) accounts for it. The output stage's sink (8 um / 2 um on nbias) carries 7.56 uA, 6.5 times the tail's 1.16 uA, where the driver-to-mirror ratio of 8 asks for 4 times (4.63 uA at equal gate voltages). The driver then needs a gate voltage of 0.444 V against the mirror's 0.405 V, so the first stage's output sits 39 mV below the mirror node. With a first-stage gain of gm1 / (gds_in + gds_mirror) = 16.0 / (0.85 + 0.06) = 17.6, that is 39 / 17.6 = 2.2 mV at the input, as simulated (op - on = -2.20 mV). The sink's threshold reads 0.204 V against the tail's 0.229 V in the same .op (a wider device, and 0.83 V of drain against the tail's 0.55 V), and in weak inversion those 25 mV give it 1.6 times its width ratio.
 
-With the sink at 5 um the same .op reads -0.47, -0.06 and +1.06 mV at ss, tt and ff (against -1.91, -2.20 and -2.67 mV at 8 um), and the output stage carries 4.04 uA instead of 7.56 uA at tt. The detector with keet_ota in place and ck from a source (scratch bench of the entry above, present divider) then crosses zero at -0.33 percent at tt and -0.84 percent at ff, against -0.56 and -1.60 percent. The change is not in the design yet. signoff sim of the loop bench with it (a scratch copy of the project) locked at -0.202 percent at tt_1v20_27C (count 930, 0 LSB, 42.8 uA, against -0.483 percent and 46.1 uA), but stopped at ff_1v32_125C with 'timestep too small' at 388.3 us, so the deck's single-iterate stops (entry 'trtol lowered by the co-simulation') come back with this change of the circuit, and the ota and loop-gain benches were not rerun with it. What is left at ff after the offset is the unexplained term of the entry above.
+With the sink at 5 um the same .op reads -0.47, -0.06 and +1.06 mV at ss, tt and ff (against -1.91, -2.20 and -2.67 mV at 8 um), and the output stage carries 4.04 uA instead of 7.56 uA at tt. The detector with keet_ota in place and ck from a source (scratch bench of the entry above, present divider) then crosses zero at -0.33 percent at tt and -0.84 percent at ff, against -0.56 and -1.60 percent. The change is not in the design yet. signoff sim of the loop bench with it (a scratch copy of the project) locked at -0.202 percent at tt_1v20_27C (count 930, 0 LSB, 42.8 uA, against -0.483 percent and 46.1 uA), but stopped at ff_1v32_125C with 'timestep too small' at 388.3 us, so the deck's single-iterate stops (entry 'trtol lowered by the co-simulation') come back with this change of the circuit. The same deck outside signoff with the clamp in watch mode (make loop-clamped's run, logging only) stopped at the same 388.274 us. From 385.08 us on it logged Newton iterates of -2.26 to -0.76 V on ck, at the VCO's output buffer and the divider's first clock inverter. Its 400-line log limit was used up within that time point, so the iterates of the stop itself are not in the log, and the ota and loop-gain benches were not rerun with it. What is left at ff after the offset is the unexplained term of the entry above.
 
 Mismatch bench off the bridge centre
 ------------------------------------
