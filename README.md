@@ -44,7 +44,7 @@ The drawn blocks have their own configurations: signoff/keet_bridge.toml holds t
 
 The loop deck runs at reltol 1e-3 with trapezoidal integration, and sets xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device, which cost 2.3 times the CPU (doc/failures.rst, 'trtol lowered by the co-simulation'). In the CI rehearsal of commit d237711 its 1.09 ms took 32.9 minutes at tt_1v20_27C, 21.1 minutes at ss_1v08_m35C and 57.5 minutes at ff_1v32_125C, where the VCO runs near 1.74 MHz, with its post step (1.81, 1.16 and 3.17 s of wall time per simulated microsecond, sharing the 8 cores with the other benches). signoff sim of the same deck took 42.8, 28.1 and 55.6 minutes (2.36, 1.55 and 3.06 s of CPU per simulated microsecond) on a machine that was running other simulations, and a scratch copy at tt with eight at a time 49.5 minutes. At reltol 1e-3 the mean over the gate also carries a numerical spread: a scratch copy at xtrtol 7 read -1.526 % at ff against -1.930 % here. Each drive period also carries a numerical jitter of 0.34 percent (sigma), which keeps the settling row from being judged on this deck.
 
-Where the lock error comes from is only partly known. Scratch runs of the detector with ck from a source (the mismatch bench's circuit without mismatch, outside signoff, schematic with keet_cb extracted) cross zero at +0.04, -0.21 and -0.89 percent at ss, tt and ff with op and on held at 0.82 V, and at -0.21, -0.56 and -1.60 percent with keet_ota in their place, close to the loop's figures. So the term that grows with f0 comes between the buffer and the integrator: at tt the OTA holds op and on 1.58 mV apart, and the buffer's outputs have a differential resistance of about 0.5 MOhm, which accounts for -0.29 percent; the rest is not explained. A divider whose eight phases all come from equal flip-flops removed a 7.3 ns skew of the centre segment at ff, but did not move the zero with the integrator in place, cost the typical row and ran longer than the loop bench's limit at ff, so it is not in the design (doc/failures.rst, 'Equal retiming rank for the eight phases' and 'Detector zero moved by the integrator'). The 1.58 mV is mostly the OTA's systematic offset (2.2 mV at the ota bench's operating point). A 5 um sink in its output stage cuts it to 0.06 mV at tt, and signoff sim of the loop bench with that sink locked at -0.202 percent at tt, but stopped with 'timestep too small' at 388.3 us at ff, so that change is not in the design yet either (doc/failures.rst, 'Systematic offset of the integrator').
+Where the lock error comes from is only partly known. Scratch runs of the detector with ck from a source (the mismatch bench's circuit without mismatch, outside signoff, schematic with keet_cb extracted) cross zero at +0.04, -0.21 and -0.89 percent at ss, tt and ff with op and on held at 0.82 V, and at -0.21, -0.56 and -1.60 percent with keet_ota in their place, close to the loop's figures. So the term that grows with f0 comes between the buffer and the integrator: at tt the OTA holds op and on 1.58 mV apart, and the buffer's outputs have a differential resistance of about 0.5 MOhm, which accounts for -0.29 percent; the rest is not explained. A divider whose eight phases all come from equal flip-flops removed a 7.3 ns skew of the centre segment at ff, but did not move the zero with the integrator in place, cost the typical row and ran longer than the loop bench's limit at ff, so it is not in the design (doc/failures.rst, 'Equal retiming rank for the eight phases (first attempt on lock_skew)' and 'Detector zero moved by the integrator'). The 1.58 mV is mostly the OTA's systematic offset (2.2 mV at the ota bench's operating point). A 5 um sink in its output stage cuts it to 0.06 mV at tt, and signoff sim of the loop bench with that sink locked at -0.202 percent at tt, but stopped with 'timestep too small' at 388.3 us at ff, so that change is not in the design yet either (doc/failures.rst, 'Systematic offset of the integrator').
 
 Hand checks of the block figures: the integrator's figures follow from its .op at tt (ota bench circuit, scratch run): gm1 = 16.0 uS at 0.58 uA an input device, a first-stage gain of 16.0 / (0.85 + 0.06) = 17.6, and gm2 = 112 uS. At 1 kHz the output stage sees its own 310 kOhm, so the DC loop gain is 17.6 x 112 uS x 310 kOhm = 611 (55.7 dB, 55.1 dB simulated). Near unity gain the output sees the 40 kOhm filter resistor, so the output stage's gain is about 4.0 and the unity frequency gm1 / (2 pi Cc) x 4.0 / 5.0 = 1.50 MHz with Cc = 1.355 pF (a 30 um square of cap_cmim at 1.5 fF/um2), against 1.41 MHz simulated. The output pole (near 70 MHz for about 0.25 pF on out, an estimate) and the nulling zero (1 / (Cc (R - 1/gm2)) with 10.4 kOhm of rppd and 1/gm2 = 8.9 kOhm, about 78 MHz) nearly cancel, and the mirror's pole (10.4 uS on about 23 fF, near 72 MHz) takes about one degree, which leaves about 89 degrees of margin against 87.1 simulated. The same .op gives the OTA's systematic offset of 2.2 mV (doc/failures.rst, 'Systematic offset of the integrator'). Further hand checks: the detector gain is 2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA at tt, scaled by vdd/R to 0.69 uA at ss and 2.08 uA at ff. The gain per drive period is 0.8 Kd K_vco / (Cint f0 4 f0), 0.59 at tt by hand and 0.592 simulated. The buffer's input resistance (244 ohm at tt) is below a hand figure of about 300 ohm for a lone slice (311 ohm simulated), and the difference is not explained yet. The lock-error sigma of 0.205 percent is above the 0.16 percent root sum of the mismatch budget, and its samples spread the detector gain by 4.6 percent (sigma), where R and C alone would give well under 1 percent. Neither is explained yet.
 
