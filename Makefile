@@ -2,13 +2,14 @@
 
 PYTHON ?= python3
 IVERILOG ?= iverilog
+VVP ?= vvp
 MAGIC ?= magic
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout osdi test pytest signoff loop loop-clamped crossings pending clean
+.PHONY: all rtl logic layout flow flow-png test pytest signoff loop crossings pending clean
 
 all: rtl layout
 
@@ -18,6 +19,21 @@ rtl: $(BUILD)/rtl/keet_conv_cosim.vvp
 $(BUILD)/rtl/keet_conv_cosim.vvp: rtl/keet_conv.sv rtl/keet_conv_cosim.sv
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# Run the controller's testbench, in the run folder under signoff
+LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
+LOGIC_SOURCES := rtl/keet_conv.sv bench/keet_conv_tb.sv
+
+# A bench with failures still exits 0 so that its figures are judged. Only a run
+# that does not reach both figure lines exits non-zero.
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	$(IVERILOG) -g2012 -Wall -o $(LOGIC_DIR)/keet_conv_tb.vvp -s keet_conv_tb $(LOGIC_SOURCES)
+	@$(VVP) -n $(LOGIC_DIR)/keet_conv_tb.vvp > $(LOGIC_DIR)/keet_conv_tb.log; status=$$?; \
+	  cat $(LOGIC_DIR)/keet_conv_tb.log; \
+	  test $$status -eq 0 && \
+	  grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC_DIR)/keet_conv_tb.log && \
+	  grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_DIR)/keet_conv_tb.log
 
 # Draw the bridge and the current buffer from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -36,6 +52,14 @@ $(BUILD)/layout/keet_cb.gds: layout/keet_cb.tcl
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/keet_cb.tcl < /dev/null
 	test -s $@
+
+# Take the controller through the kit's OpenROAD flow into build/flow
+flow:
+	$(PYTHON) flow/run.py $(BUILD)/flow
+
+# Draw doc/keet_conv.png from the routed controller
+flow-png:
+	$(KLAYOUT_PYTHON) flow/keet_conv_png.py $(BUILD)/flow
 
 # Run the measurement tests, then sign-off on every configuration
 test: pytest signoff pending
@@ -59,19 +83,6 @@ loop: rtl layout
 	signoff sim signoff/keet.toml loop --corner $(CORNER) --out $(BUILD)/loop/$(CORNER)
 	cat $(BUILD)/loop/$(CORNER)/spec/loop/$(CORNER)/post.log
 
-# Build the kit's PSP103 and R3-CMC behind the Newton clamp
-KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-osdi: $(BUILD)/osdi/psp103_clamp.osdi $(BUILD)/osdi/r3_cmc_clamp.osdi
-
-$(BUILD)/osdi/%_clamp.osdi: tools/osdi_clamp.c
-	mkdir -p $(dir $@)
-	$(CC) -O2 -Wall -shared -fPIC -DORIGINAL='"$(KIT_OSDI)/$*.osdi"' $< -o $@ -ldl -lm
-
-# Run the loop deck outside signoff with clamped Newton iterates, a diagnostic of
-# simulation stops (tools/loop_run.py)
-loop-clamped: rtl layout osdi
-	$(PYTHON) tools/loop_run.py --clamp $(CORNER)
-
 # Run each block bench once at every crossing, outside CI
 CROSSINGS_CONFIG := doc/crossings/keet_crossings.toml
 CROSSINGS_BENCHES := bias cb ota vco loopgain
@@ -80,9 +91,11 @@ CROSSINGS_CORNERS := ss_typ_1v08_m35C ff_bcs_1v08_125C \
 CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(BUILD)/crossings/$(bench)/$(corner).log))
 CROSSINGS_AT_bias := --at ramp=1u,1m
 
-# Tabulate every logged run, including those made by hand at the other corners of the configuration
+# Tabulate every logged run, including those made with make at the other corners of the
+# configuration, and name the commit that they simulated
+CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes)
 crossings: $(CROSSINGS_LOGS)
-	$(PYTHON) tools/crossings_table.py $(CROSSINGS_CONFIG) $(sort $(CROSSINGS_LOGS) $(wildcard $(BUILD)/crossings/*/*.log)) --out doc/crossings.rst
+	$(PYTHON) tools/crossings_table.py $(CROSSINGS_CONFIG) $(sort $(CROSSINGS_LOGS) $(wildcard $(BUILD)/crossings/*/*.log)) --commit "$(CROSSINGS_COMMIT)" --out doc/crossings.rst
 
 # Log a failed run too, so that the table lists it
 $(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_cb.gds

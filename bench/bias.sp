@@ -27,6 +27,10 @@ if start lt 0
   let start = 0
 end
 echo "start_us = $&start"
+
+* report the settled current, which a reference that never started holds at leakage
+let reference_ua = final * 1e6
+echo "reference_ua = $&reference_ua"
 .endc
 
 .end

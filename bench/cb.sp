@@ -4,6 +4,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 .include $ROOT/spice/keet_cb.spice
+.include $ROOT/spice/keet_ota.spice
 xbias vdd vss nbias pbias nres keet_bias
 
 * bridge on its held drive as the source impedance of the inputs
@@ -36,10 +37,17 @@ xbuffer vdd vss ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias 
 vprobecm cmgate cmout dc 0 ac 0
 iprobecm 0 cmgate dc 0 ac 0
 
-* integrator load
+* integrator load, kept in its linear range
+* Cint alone gives the integrator no DC feedback, so its output sat at a rail and the
+* operating point fell back to ngspice's transient start at ss. 10 MOhm across Cint
+* closes the loop at DC with a pole at 1.6 kHz, and carries the buffer's static
+* offset current with the clocks parked (about 0.7 nA) for only 7 mV.
 vsample sample 0 0
 vtransfer transfer 0 0
-xintegrator vdd vss op on sample transfer nbias vctrl keet_ota
+xintegrator vdd vss op on sample transfer nbias vctrl integrator_out integrator_out keet_ota_core
+rkeep integrator_out op 10meg
+rleakhold xintegrator.hold vss 1e12
+rleakvctrl vctrl vss 1e12
 
 * separate outer and middle slices with the booster loop opened
 * Their drains are held where the common-mode loop holds them in the buffer.
@@ -57,6 +65,13 @@ iprobemiddle 0 gatemiddle dc 0 ac 0
 
 .control
 set num_threads=1
+
+* report the operating point
+op
+echo "op_v = $&v(op)"
+echo "on_v = $&v(on)"
+echo "integrator_out_v = $&v(integrator_out)"
+
 save v(ip1) v(ip2) v(cmgate) v(gateouter) v(gatemiddle) i(vsensep1) i(vsensep2) i(vprobecm) i(vprobeouter) i(vprobemiddle)
 
 * input impedance at 236 kHz, outer slice

@@ -28,14 +28,24 @@ vclock225 p225 0 0
 vclock270 p270 0 0
 vclock315 p315 0 0
 
-* drawn buffer into its integrator
+* drawn buffer into its integrator, kept in its linear range as in bench/cb.sp
 xbuffer vdd vss ip1 ip2 ip3 in1 in2 in3 p45 p90 p135 p225 p270 p315 nbias pbias op on keet_cb
 vsample sample 0 0
 vtransfer transfer 0 0
-xintegrator vdd vss op on sample transfer nbias vctrl keet_ota
+xintegrator vdd vss op on sample transfer nbias vctrl integrator_out integrator_out keet_ota_core
+rkeep integrator_out op 10meg
+rleakhold xintegrator.hold vss 1e12
+rleakvctrl vctrl vss 1e12
 
 .control
 set num_threads=1
+
+* report the operating point
+op
+echo "op_v = $&v(op)"
+echo "on_v = $&v(on)"
+echo "integrator_out_v = $&v(integrator_out)"
+
 save v(ip1) v(ip2) i(vsensep1) i(vsensep2)
 
 * inject into the outer slice

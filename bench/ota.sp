@@ -27,8 +27,22 @@ xhold vdd vss ophold onhold sample transfer nbias vctrlhold outhold outhold keet
 cvcohold vctrlhold vss 10f
 .ic v(vctrlhold)=0.3 v(xhold.hold)=0.3
 
+* give the held nodes a DC path for the operating point
+* With both switches open these nodes hold only junction leakage, and the operating
+* point fell back to ngspice's transient start at tt and ss. 1 TOhm droops a held
+* level by 1 uV a drive period.
+rleakloop vctrl vss 1e12
+rleakhold xhold.hold vss 1e12
+rleakvctrl vctrlhold vss 1e12
+
 .control
 set num_threads=1
+
+* report the operating point of the loop case
+op
+echo "op_v = $&v(op)"
+echo "out_v = $&v(out)"
+
 save v(feedback) i(vprobe) v(vctrlhold) v(outhold)
 
 * voltage injection then current injection

@@ -1,10 +1,15 @@
 KEET locked frequency under supply ripple
 .include $ROOT/spice/keet.spice
 
-* 50 mV peak-to-peak, 10 MHz square ripple with 1 ns edges on the supply
-.param ripple=0
+* clean supply, then 50 mV peak-to-peak 10 MHz square ripple with 1 ns edges
+* The clean part gets 24 drive periods to settle from the initial condition and the
+* rippled part 16, and each ends with a window of 24 drive periods, three ringing cycles.
+* The level step at ripple_start keeps the rippled supply centred on vdd.
+.param period=4.2u
+.param ripple_start={48 * period}
 vsup vsup 0 {vdd}
-vrip vdd_src vsup PULSE {-ripple/2} {ripple/2} 0 1n 1n 49n 100n
+vrip vrip_high vsup PULSE 0 50m {ripple_start} 1n 1n 49n 100n
+vcentre vdd_src vrip_high PWL 0 0 {ripple_start} 0 {ripple_start + 1n} -25m
 rsup vdd_src vdd 1
 xdut vdd 0 ck vctrl keet
 cck_load ck 0 10f
@@ -12,18 +17,39 @@ cck_load ck 0 10f
 * start the integrator and both hold capacitors near the lock point
 .ic v(vctrl)=0.6 v(xdut.xota.xcore.hold)=0.6 v(xdut.xota.out)=0.6
 
+* bridge with its drive, buffer inputs held at the buffer's input level, for f0
+vdhi drive_hi 0 DC {vdd} AC 0.5
+vdlo drive_lo 0 DC 0 AC -0.5
+vlevel level 0 0.31
+xreference 0 drive_hi drive_lo level keet_bridge_reference
+
 .control
 set num_threads=1
-save v(ck)
 
-* clean run, then the same with ripple
-tran 5n 60u 0 20n
-wrdata ck_clean.txt v(ck)
-alterparam ripple=0.05
+* find the drive period from the bridge zero-phase frequency
+ac dec 100 100k 600k
+let ibridge = i(v.xreference.vp1) + i(v.xreference.vp2) + i(v.xreference.vp3)
++ - i(v.xreference.vn1) - i(v.xreference.vn2) - i(v.xreference.vn3)
+let phase_deg = 180 / pi * cph(ibridge)
+meas ac f0 when phase_deg=0
+let drive_period = 1 / f0
+let ripple_start = 48 * drive_period
+let stop = ripple_start + 40 * drive_period
+let window = 24 * drive_period
+let clean_start_us = (ripple_start - window) * 1e6
+let clean_stop_us = ripple_start * 1e6
+let ripple_start_us = (stop - window) * 1e6
+let ripple_stop_us = stop * 1e6
+
+* clean lock, then the same run with ripple
+alterparam period = $&drive_period
 reset
-tran 5n 60u 0 20n
-wrdata ck_ripple.txt v(ck)
-echo "window_start_us = 40"
-echo "window_stop_us = 59.9"
+save v(ck)
+tran 5n $&stop 0 20n
+wrdata ck.txt v(ck)
+echo "window_clean_start_us = $&clean_start_us"
+echo "window_clean_stop_us = $&clean_stop_us"
+echo "window_ripple_start_us = $&ripple_start_us"
+echo "window_ripple_stop_us = $&ripple_stop_us"
 .endc
 .end

@@ -1,8 +1,17 @@
 KEET locked frequency against supply
 .include $ROOT/spice/keet.spice
 
-.param vtest=1.2
-vsup vsup 0 {vtest}
+* supply held at 1.08, 1.20 and 1.32 V in turn
+* Each later level starts from the lock of the one before, which lies close to its own.
+* The first level gets 24 drive periods to settle from the initial condition, the later
+* ones 16, and each ends with a window of 24 drive periods, three ringing cycles.
+.param period=4.2u
+.param first_stop={48 * period}
+.param second_start={first_stop + 1u}
+.param second_stop={second_start + 40 * period}
+.param third_start={second_stop + 1u}
+.param third_stop={third_start + 40 * period}
+vsup vsup 0 PWL 0 1.08 {first_stop} 1.08 {second_start} 1.20 {second_stop} 1.20 {third_start} 1.32 {third_stop} 1.32
 rsup vsup vdd 1
 xdut vdd 0 ck vctrl keet
 cck_load ck 0 10f
@@ -10,24 +19,44 @@ cck_load ck 0 10f
 * start the integrator and both hold capacitors near the lock point
 .ic v(vctrl)=0.6 v(xdut.xota.xcore.hold)=0.6 v(xdut.xota.out)=0.6
 
+* bridge with its drive, buffer inputs held at the buffer's input level, for f0
+vdhi drive_hi 0 DC {vdd} AC 0.5
+vdlo drive_lo 0 DC 0 AC -0.5
+vlevel level 0 0.31
+xreference 0 drive_hi drive_lo level keet_bridge_reference
+
 .control
 set num_threads=1
-save v(ck)
 
-* lock at each supply, measure over the last 20 us
-alterparam vtest=1.08
+* find the drive period from the bridge zero-phase frequency
+ac dec 100 100k 600k
+let ibridge = i(v.xreference.vp1) + i(v.xreference.vp2) + i(v.xreference.vp3)
++ - i(v.xreference.vn1) - i(v.xreference.vn2) - i(v.xreference.vn3)
+let phase_deg = 180 / pi * cph(ibridge)
+meas ac f0 when phase_deg=0
+let drive_period = 1 / f0
+let stop = 128 * drive_period + 2u
+let first_stop = 48 * drive_period
+let second_stop = first_stop + 1u + 40 * drive_period
+let window = 24 * drive_period
+let first_start_us = (first_stop - window) * 1e6
+let first_stop_us = first_stop * 1e6
+let second_start_us = (second_stop - window) * 1e6
+let second_stop_us = second_stop * 1e6
+let third_start_us = (stop - window) * 1e6
+let third_stop_us = stop * 1e6
+
+* lock at each supply in one run
+alterparam period = $&drive_period
 reset
-tran 5n 60u 0 20n
-wrdata ck_1v08.txt v(ck)
-alterparam vtest=1.20
-reset
-tran 5n 60u 0 20n
-wrdata ck_1v20.txt v(ck)
-alterparam vtest=1.32
-reset
-tran 5n 60u 0 20n
-wrdata ck_1v32.txt v(ck)
-echo "window_start_us = 40"
-echo "window_stop_us = 59.9"
+save v(ck)
+tran 5n $&stop 0 20n
+wrdata ck.txt v(ck)
+echo "window_1v08_start_us = $&first_start_us"
+echo "window_1v08_stop_us = $&first_stop_us"
+echo "window_1v20_start_us = $&second_start_us"
+echo "window_1v20_stop_us = $&second_stop_us"
+echo "window_1v32_start_us = $&third_start_us"
+echo "window_1v32_stop_us = $&third_stop_us"
 .endc
 .end

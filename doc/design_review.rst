@@ -26,22 +26,22 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A hold strobe made of divider phases is at least 45 degrees wide. vctrl follows the 0.12 V integrator ripple during it and shifts the lock by -0.5 to -1.6 percent, which an ideal-sampler model misses.
      - breaks model_agreement, costs corner lock error
      - Two-step hold: the integrator output is sampled onto a small capacitor while vctrl is held, then transferred. The model holds the same two steps.
-     - loop bench at every corner; model bench (not built yet)
+     - lock and loop benches at every corner; model bench (not built yet)
    * - R4
      - The drive inverters' output resistance follows 1/(vdd - Vt). At 1 percent of its segment it moves the lock by -0.10 to -0.17 percent between 1.08 and 1.32 V.
      - can break supply_sensitivity at ff
      - Output resistance at most 0.1 percent of its segment at ff, 125 C and 1.08 V, and the term is in the supply budget.
-     - supply bench at every corner; the drive's DC output-resistance run of its first cut
+     - supply_sensitivity at every corner in CI (bench supply, which sets 1.08, 1.20 and 1.32 V itself)
    * - R5
      - The VCO range covered only paired corners. ss MOS with bcs passives at 125 C needs 1.93 MHz, ff MOS with wcs passives at -35 C needs 536 kHz, and the loop would stick at a rail.
      - breaks the loop at a crossing
      - The VCO floor and gain currents come from a current through rhigh, so the free-running frequency follows rhigh.
-     - vco bench at both temperature ends of every corner; the crossing runs outside CI (not run yet)
+     - vco_range_low and vco_range_high at both temperature ends of every corner in CI; the vco bench at the crossings outside CI (doc/crossings.rst)
    * - R6
      - A plain transmission-gate hold switch hardly conducts near mid-rail at ss, 1.08 V and -35 C, because Vtn + abs(Vtp) is near the supply. The loop would ring and settle in more than 1 ms.
      - breaks settling at ss
      - Hold switches that conduct over the whole vctrl range.
-     - ota bench hold case (hold_settle_us); loop bench settling at ss
+     - ota bench hold case (hold_settle_us); settling row at ss (bench lock)
    * - R7
      - The VCO range rows were to be measured at the OTA output limits, but the integrator carries about 0.12 V of ripple, so a lock near a range end clips the OTA while the rows still pass.
      - gives false assurance
@@ -50,7 +50,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
    * - R8
      - A 1.2 ms loop deck takes about twice as long at the fast corner as at typical, and a 1.2 ms ripple deck would pass the 30-minute run limit.
      - misses the CI aim
-     - Only the loop deck is long. The supply and ripple decks start near the lock point, run 60 us and measure over the last 20 us. The loop deck runs at reltol 1e-3 with trapezoidal integration and xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device. It took 42.8 minutes at tt and 28.1 minutes at ss in signoff sim. The 20 us window proved too short under supply ripple (pending row ripple_shift).
+     - Only the loop deck is long. The loop deck runs at reltol 1e-3 with trapezoidal integration and xtrtol 5, because ngspice lowers trtol to 1 for a circuit with an XSPICE device. The lock deck runs without the controller at reltol 1e-4. The supply and ripple decks start near the lock point and average over windows of 24 drive periods (three ringing cycles), because a 20 us window read a phase of the loop's wander under ripple.
      - CI time and the loop deck's CPU time at each corner, in the README
    * - R9
      - rhigh's body capacitance lowers the .ac zero-phase frequency by about 4 percent at 2 um width, which eats the VCO's low margin if the VCO is sized to the ideal table.
@@ -61,7 +61,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - 42 pF of cap_cmim and 2.8 MOhm of rhigh alone fill a 0.04 mm2 area budget.
      - costs margin
      - Area budget 0.07 mm2.
-     - layout area figure once drawn (not drawn yet)
+     - the drawn blocks' areas from signoff run of their configurations (keet_bridge 27,832 um2, keet_cb 3,182 um2 with a goal of 4,000 um2)
 
 Second review of the plan
 -------------------------
@@ -81,11 +81,11 @@ A second reading of the plan and the specification found two more cases. Nothing
      - The handshake between the controller and its user is undefined, and only rtc is synchronised. With the VCO at 600 kHz, a 1 us start pulse from a host on another clock can be missed, a host that holds start and polls done reads the old count, a one-clock done pulse is missed by a host sampling on the RTC, and a change of fine during a gate leaves the gate length undefined.
      - breaks the function for a real host
      - Four-phase handshake: start stays high until done rises, done and count hold until start falls, and a new start waits for done low. start is synchronised, and fine is latched when start is accepted.
-     - logic bench with a host clock unrelated to the VCO (not built yet, listed in the pending list)
+     - logic_bench and logic_reset (bench logic, Icarus, with a host clock unrelated to the VCO)
    * - S2
      - The rule that rhigh be at least 2 um wide for matching contradicts the rule that the typical centre stay within 2 percent of 236 kHz. At 2 um the bridge centres near 222 kHz with 5 pF, and every row passes because lock error and VCO range are measured against the bridge's own .ac.
      - costs the centre, hidden by the other rows
-     - One segment width of 0.9 um, with the mismatch recomputed (0.107 percent of f0 sigma by hand, 0.095 percent over 30 seeds of .ac, against 0.11 percent in the budget).
+     - One segment width of 0.9 um, with the mismatch recomputed (0.107 percent of f0 sigma by hand and 0.107 percent over 30 seeds of .ac of the units, against 0.11 percent in the budget).
      - bridge_centre row (bench bridge, typical, before layout and after extraction)
 
 Review of the first cut
@@ -105,7 +105,7 @@ The first cut was read cell by cell, and the cases below were run on it with the
    * - C1
      - keet_div alone with a 943 kHz pulse clock stops with 'timestep too small' at 183 us with 0.13 um devices, and runs 400 us at every corner with 0.5 um devices. The vco bench still stops at ss and at tt 125 C with 0.5 um devices.
      - blocks every transient row
-     - No minimum-length device in the IP. The clamp, used as a diagnostic, showed that a 2 ns ck edge switched the whole divider inside one time step, so the VCO's ck driver is now 4 um long (edges of 4 to 18 ns). The loop deck runs at reltol 1e-3 with trapezoidal integration. It then stopped at ss after 33.8 us on the divider's master latch, so the divider's logic devices are 8 um long (16 times less current in its inner nodes than at 2 um).
+     - No minimum-length device in the IP. The clamp, used as a diagnostic, showed that a 2 ns ck edge switched the whole divider inside one time step, so the VCO's ck driver is now 4 um long (edges of 4 to 18 ns). The loop deck runs at reltol 1e-3 with trapezoidal integration. It then stopped at ss after 33.8 us on the divider's master latch, so the divider's logic devices are 8 um long (a W/L four times smaller than at 2 um, and about a quarter of the current in its inner nodes).
      - every transient bench at every corner in CI
    * - C2
      - The clamped loop at tt wandered between 356 and 653 kHz with about 1 uA into Cint and the OTA at a rail, which fits a gain per drive period far above 2 or a wrong sign.

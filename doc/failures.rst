@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building KEET, with its cause and the fix. Runs are named by their deck and corner. Figures are from the schematic unless an entry names the extracted layout.
+Each entry is a failure met while building KEET, with its cause and the fix. Runs are named by their deck and corner. In every bench that instantiates keet_cb whole, keet_cb is simulated extracted from its layout, and keet_bridge is simulated as its schematic view of one rhigh a half segment (spice/keet_bridge_lumped.spice). Every other cell is its schematic. A figure from another view says so in its entry.
 
 Two-step hold with a 1:10 charge-sharing ratio
 ----------------------------------------------
@@ -19,7 +19,7 @@ The following were tried on these decks, and each only moved the stop: gear and 
 
 The cause was found by loading the kit's compiled models through a small pass-through library that checks every evaluation. PSP103, as compiled for OSDI, has no voltage limiting, so on a switching edge a Newton iterate can run away (divider clock gates at -4.4 V, then millions of volts), and PSP's internal values overflow to NaN. After a rejected step, ngspice 45 evaluates an OSDI device at the last failed iterate rather than at a prediction from the last accepted point, so every smaller step starts from the NaN and fails too, down to the minimum step. The node that ngspice names is simply the first node that its NaN check meets.
 
-A pass-through library that pulls each iterate back into a window (-0.6 V to 1.9 V) before the model sees it removes the stops, and accepted time points are unchanged by it (tools/osdi_clamp.c). Sign-off loads the kit's models itself, ahead of any library that a configuration adds, so the clamp cannot act inside a signoff run. It now serves as a diagnostic only, and logs the time, instance, terminal and iterate of every pull.
+A pass-through library that pulls each iterate back into a window (-0.6 V to 1.9 V) before the model sees it removes the stops, and accepted time points are unchanged by it (tools/osdi_clamp.c, since removed, see 'Newton clamp retired'). Sign-off loads the kit's models itself, ahead of any library that a configuration adds, so the clamp cannot act inside a signoff run. It now serves as a diagnostic only, and logs the time, instance, terminal and iterate of every pull.
 
 The repair was made in the circuit, in two steps.
 
@@ -36,7 +36,7 @@ PSP103 evaluation takes about 70 percent of the CPU time (a profile of a 12 us l
 Bridge simulated as one rhigh per segment
 -----------------------------------------
 
-The first keet_bridge built every segment from 10 to 14 series units of rhigh, 152 devices in all, ready for a common-centroid row. Each rhigh is a compiled three-terminal model, and a 30 us loop run took 67 s against 44 s with one device per segment. The schematic then had one rhigh per segment with the summed length, on the assumption that this keeps the resistance and the body capacitance. It does not. Each unit carries its own two heads (178.7 ohm a unit at typical, so a 14-unit segment is 461.3 kOhm against 459.0 kOhm as one device), and the kit's model puts half of the body capacitance on each terminal of a device, where the drawn units spread it along the segment. With the drawn units in series, the typical centre (bench bridge) moves from 232.28 kHz (-1.58 percent) to 229.79 kHz (-2.63 percent), outside the 2 percent row. About -0.49 percent of this is the heads and the rest the distributed body capacitance, for which a hand figure of omega R C / 6, about 4 mrad a segment, gives about -0.6 percent. The schematic of the bridge (spice/keet_bridge.spice, which LVS compares) is back to one device a unit. The loop benches cannot afford 152 units twice over (the bridge and the f0 reference), so signoff/keet.toml simulates the view spice/keet_bridge_lumped.spice, one device a half segment with the heads of the units it replaces added to its length. At typical its centre is +1.03 percent against +0.95 percent for the units (bench bridge through signoff sim, each view), and one device a segment gave +1.42 percent. Whether one long device draws the same mismatch sigma as its units was not checked.
+The first keet_bridge built every segment from 10 to 14 series units of rhigh, 152 devices in all, ready for a common-centroid row. Each rhigh is a compiled three-terminal model, and a 30 us loop run took 67 s against 44 s with one device per segment. The schematic then had one rhigh per segment with the summed length, on the assumption that this keeps the resistance and the body capacitance. It does not. Each unit carries its own two heads (177.8 ohm a unit at typical, from an .op of single units of 19.66 um and 39.32 um at 27 C, so a 14-unit segment is 461.3 kOhm against 459.0 kOhm as one device), and the kit's model puts half of the body capacitance on each terminal of a device, where the drawn units spread it along the segment. With the drawn units in series, the typical centre (bench bridge) moves from 232.28 kHz (-1.58 percent) to 229.79 kHz (-2.63 percent), outside the 2 percent row. About -0.49 percent of this is the heads and the rest the distributed body capacitance, for which a hand figure of omega R C / 6, about 4 mrad a segment, gives about -0.6 percent. The schematic of the bridge (spice/keet_bridge.spice, which LVS compares) is back to one device a unit. The loop benches cannot afford 152 units twice over (the bridge and the f0 reference), so signoff/keet.toml simulates the view spice/keet_bridge_lumped.spice, one device a half segment with the heads of the units it replaces added to its length. At typical its centre is +1.03 percent against +0.95 percent for the units (bench bridge through signoff sim, each view), and one device a segment gave +1.42 percent. Whether one long device draws the same mismatch sigma as its units was not checked.
 
 Bridge centre of the drawn layout
 ---------------------------------
@@ -45,18 +45,18 @@ The extracted keet_bridge (signoff run signoff/keet_bridge.toml) gives -3.58 per
 
 A first layout interdigitated all twelve segments unit by unit along both rows. Every segment then spanned the whole row, its chain needed about 200 um of metal2, and the extracted centre was -5.60 percent (-5.28 percent with 0.2 um tracks, and no better with track pitches of 0.8 and 1.0 um). The drawn layout keeps the halves of each segment together, one in each row at mirrored places, and crosses between them on one track. Positive and negative crossings run over the same columns in opposite phase, and side by side they alone cost 1.4 percent (-5.00 against -3.58 percent), so the positive crossings lie above a vss track and the negative ones below it.
 
-The unit size sets the rest. Holding 32.79 kOhm a unit with its heads, the schematic centre is -2.14 percent for 0.9 um by 19.663 um, -1.45 percent for 0.7 um by 14.84 um and -0.95 percent for 0.5 um by 10.03 um (bench bridge, typical). None of these was drawn, and the narrower units raise the mismatch sigma.
+The unit size sets the rest. Holding 32.79 kOhm a unit with its heads, the schematic centre is -2.13 percent for 0.9 um by 19.66 um (signoff sim of bench bridge on the units with every well pin on vss, a scratch copy of commit f2ad7d7), -1.45 percent for 0.7 um by 14.84 um and -0.95 percent for 0.5 um by 10.03 um (bench bridge, typical). None of these was drawn, and the narrower units raise the mismatch sigma.
 
-A third attempt drew the units 0.5 um by 10.03 um in the same floorplan. It gave -0.95 percent on the schematic and -1.84 percent extracted, inside the row, but it doubles the bridge's mismatch sigma (0.256 against 0.132 percent at 0.9 um, 30 seeds of .ac of the bridge with its drive on res_typ_mismatch), which would take the lock-error sigma to about 0.3 percent. Of its extra -0.89 percent, the mid nodes take -0.55, the top nodes -0.28 and the chain nodes -0.16 percent.
+A third attempt drew the units 0.5 um by 10.03 um in the same floorplan. It gave -0.95 percent on the schematic and -1.84 percent extracted, inside the row, but it nearly doubles the bridge's mismatch sigma. At 0.9 um the sigma is 0.107 percent (30 seeds of .ac of the bridge with its drive, signoff sim of bench bridge on the units schematic with a scratch sigma row, commit f2ad7d7), and the smaller unit area scales it by about 1.9 (an estimate), which would take the lock-error sigma to about 0.3 percent. Of its extra -0.89 percent, the mid nodes take -0.55, the top nodes -0.28 and the chain nodes -0.16 percent.
 
-The drawn layout keeps 0.9 um, at 19.66 um a unit so that each unit holds 32.79 kOhm with its heads, and puts each half segment in an n-well of its own, tapped on its outer side and tied to the segment's port (its drive input or its buffer input). The body capacitance of the units then goes to a driven node instead of the substrate, where it leads rather than lags. The schematic centre moves from -2.13 to +0.95 percent and the extracted one is +0.38 percent. The two wells of a segment join on a track of their own. With these tracks in chain order, a dn2 track ran beside an ip2 track (13.3 fF), fed the negative drive straight into a positive buffer input and gave -0.48 percent, so the detector wells and the drive wells lie in two groups, each followed by a vss track. Because every well must hold its units together, the units of a segment cannot be interdigitated one by one. The well junctions load the drive and buffer ports, and Magic does not extract them.
+The drawn layout keeps 0.9 um, at 19.66 um a unit so that each unit holds 32.79 kOhm with its heads, and puts each half segment in an n-well of its own, tapped on its outer side and tied to the segment's port (its drive input or its buffer input). The body capacitance of the units then goes to a driven node instead of the substrate, where it leads rather than lags. The schematic centre moves from -2.13 to +0.95 percent and the extracted one is +0.38 percent (bench bridge at typical). The two wells of a segment join on a track of their own. With these tracks in chain order, a dn2 track ran beside an ip2 track (13.3 fF), fed the negative drive straight into a positive buffer input and gave -0.48 percent, so the detector wells and the drive wells lie in two groups, each followed by a vss track. Because every well must hold its units together, the units of a segment cannot be interdigitated one by one. The well junctions load the drive and buffer ports, and Magic does not extract them.
 
 Bridge zero-phase frequency 7.6 percent low
 -------------------------------------------
 
 With 135 kOhm of rhigh 2 um wide and 5 pF capacitors, the .ac zero-phase frequency of the bridge with its drive and buffer loads came out at 218.0 kHz at typical, 7.6 percent below 236 kHz. The design review had estimated 4 percent, but the kit's rhigh model also charges the head area and the perimeter. The first cut made the capacitors 4.59 pF to pull the centre back, which departs from the 5 pF of the specification.
 
-The fix keeps 5 pF (57.68 um square, 4.9997 pF with the kit's sidewall term) and narrows every segment to 0.9 um (units of 0.9 um by 19.76 um, 32.79 kOhm). A width sweep of the bridge with its drive alone at typical gave 232.28 kHz at 0.9 um, 231.62 kHz at 1.0 um, 229.32 kHz at 1.3 um and 222.41 kHz at 2 um, so the 2 percent window ends near 1.05 um. 0.9 um leaves room for the harmonic trim (0.23 percent) and for the wiring of the drawn bridge. The mismatch cost was recomputed from the kit's mismatch libraries: 0.107 percent of f0 sigma by hand and 0.095 percent over 30 seeds of .ac at 0.9 um, against 0.046 and 0.042 percent at 2 um. The bridge_centre row of the project's configuration holds the typical centre (bench bridge).
+The fix keeps 5 pF (57.68 um square, 4.9997 pF with the kit's sidewall term) and narrows every segment to 0.9 um (units of 0.9 um by 19.76 um, 32.79 kOhm). A width sweep of the bridge with its drive alone at typical gave 232.28 kHz at 0.9 um, 231.62 kHz at 1.0 um, 229.32 kHz at 1.3 um and 222.41 kHz at 2 um, so the 2 percent window ends near 1.05 um. 0.9 um leaves room for the harmonic trim (0.23 percent) and for the wiring of the drawn bridge. The mismatch cost was recomputed from the kit's mismatch libraries: 0.107 percent of f0 sigma by hand at 0.9 um and 0.046 percent at 2 um. Over 30 seeds of .ac of the bridge with its drive at 0.9 um the sigma is 0.107 percent on the units schematic and 0.109 percent on the view of one rhigh a half segment (signoff sim of bench bridge with a scratch sigma row, commit f2ad7d7). The bridge_centre row of the project's configuration holds the typical centre (bench bridge).
 
 Lock error measured against a loaded bridge
 -------------------------------------------
@@ -71,7 +71,7 @@ The cb bench read -279 ohm (outer slice) and -122 ohm (middle) at ff. The booste
 Loop not locking at typical
 ---------------------------
 
-The one complete loop run of the first cut (make loop-clamped at tt_1v20_27C, 1.135 ms, with 0.13 um devices) did not lock. After the ramp the VCO's drive-period average wandered between 356 and 653 kHz instead of settling near 943 kHz, the OTA output swung from -0.04 to 0.79 V, and the node on drifted down to 0.45 V while op stayed at 0.82 V.
+The one complete loop run of the first cut (the loop deck through the Newton clamp outside signoff at tt_1v20_27C, 1.135 ms, with 0.13 um devices) did not lock. After the ramp the VCO's drive-period average wandered between 356 and 653 kHz instead of settling near 943 kHz, the OTA output swung from -0.04 to 0.79 V, and the node on drifted down to 0.45 V while op stayed at 0.82 V.
 
 Before the loop was closed again, the detector and the VCO were measured open-loop with ck from a source (bench loopgain). At tt the detector gain is +1.10 uA per unit fractional frequency error with the correct sign, the VCO gain at the lock point is 1.55 MHz/V, and the gain per drive period is 0.63, against a hand figure of 0.59 (2 x 1.56 uA x 2/pi x 0.828 x 2/3 = 1.10 uA). The detector into the real keet_ota held op and on at 0.822 and 0.824 V. With the 0.5 um devices the loop locks at tt, through the clamp (967.9 kHz with the old 4.59 pF bridge) and without it (931.28 kHz over 80 to 100 us with the 5 pF bridge, +0.23 percent against 4 f0). The common-mode sense pair of keet_cb follows the higher of op and on once they split, so once the OTA rails nothing holds on. That fits the first cut's symptoms but was not simulated, and it is listed as open.
 
@@ -107,7 +107,7 @@ The following were each measured on scratch copies of the deck at tt, over 40 to
 4. reltol 3e-3 saved a third of the CPU but moved the frequency by 0.4 percent, and with trapezoidal integration it stopped at 39.5 us.
 5. Trapezoidal integration at reltol 1e-3 saved 36 percent (89.6 s against 139 s for 40 to 60 us), and the VCO frequency agreed with gear within 0.005 percent over 30 to 60 us. The loop deck now uses it.
 
-With trapezoidal integration the loop deck at ss_1v08_m35C then stopped at 33.8 us. The clamp in watch mode showed the master latch of the divider's first counter flip-flop (its master and master_bar nodes at -0.69 V and 3.1 V in the first iterate of a step), so the divider's logic devices are now 8 um long instead of 2 um (0.5 um before this session), which cuts the current of its inner nodes 16-fold and slows their edges. With that, a scratch copy of the ss run went through 60 us.
+With trapezoidal integration the loop deck at ss_1v08_m35C then stopped at 33.8 us. The clamp in watch mode showed the master latch of the divider's first counter flip-flop (its master and master_bar nodes at -0.69 V and 3.1 V in the first iterate of a step), so the divider's logic devices are now 8 um long instead of the 2 um of commit 18bd71e (0.5 um in commit 60f9e2f). Their W/L is four times smaller, which cuts the current of its inner nodes about fourfold and slows their edges. With that, a scratch copy of the ss run went through 60 us.
 
 Even at about 4.5 s per simulated microsecond once locked, the 976.6 us gate took over an hour of CPU at tt and about twice that at ff, where the VCO runs near 1.8 MHz. The loop bench's limit was therefore 30 minutes, so that every corner stopped at it in CI, until the cause in the next entry was found.
 
@@ -128,7 +128,7 @@ xtrtol  CPU for 150 us  accepted points per us, 120 to 148 us
 
 Over the same 150 us at xtrtol 7, the option itl4 30, abstol 1e-10, vntol 1e-5, a maximum step of 50 or 100 ns and gear integration gained nothing (gear took 717 s), and chgtol 1e-13 stopped at 81 us.
 
-Longer steps bring the runaway Newton iterates back. With xtrtol 7 the whole deck stopped with 'timestep too small' at 772 us at tt_1v20_27C and at 336.5 us at ss_1v08_m35C, and ran through at ff_1v32_125C (66.5 minutes). The clamp in watch mode (tools/osdi_clamp.c, which only logs) showed the divider's two clock lines at 3.3 V and -9.0 V in the first iterate of the step at ss where the run stopped. With xtrtol 15 the deck stopped at 284 us at tt. With xtrtol 4 the ss deck ran through (40.5 minutes), and with xtrtol 5 the tt deck ran through (49.5 minutes, count 927, count error 0 LSB, lock error -0.483 percent). The runs with xtrtol 3 and 4 at tt were ended without a stop at 740 and 854 us to free the cores. All of these are scratch copies of the deck outside signoff, seven or eight at a time on the 8 cores. The loop deck now sets xtrtol 5. In signoff sim it ran through at all three corners (42.8, 28.1 and 55.6 minutes), and in the CI rehearsal of commit d237711 in 32.9, 21.1 and 57.5 minutes, under the bench's limit of 95 minutes in signoff/keet.toml. A run that stops is still possible at a corner or after a change of the circuit, because each stop is a single runaway iterate, and the stops reproduce exactly for one deck.
+Longer steps bring the runaway Newton iterates back. With xtrtol 7 the whole deck stopped with 'timestep too small' at 772 us at tt_1v20_27C and at 336.5 us at ss_1v08_m35C, and ran through at ff_1v32_125C (66.5 minutes). The clamp in watch mode (the clamp library, which only logs in that mode) showed the divider's two clock lines at 3.3 V and -9.0 V in the first iterate of the step at ss where the run stopped. With xtrtol 15 the deck stopped at 284 us at tt. With xtrtol 4 the ss deck ran through (40.5 minutes), and with xtrtol 5 the tt deck ran through (49.5 minutes, count 927, count error 0 LSB, lock error -0.483 percent). The runs with xtrtol 3 and 4 at tt were ended without a stop at 740 and 854 us to free the cores. All of these are scratch copies of the deck outside signoff, seven or eight at a time on the 8 cores. The loop deck now sets xtrtol 5. In signoff sim it ran through at all three corners (42.8, 28.1 and 55.6 minutes), and in the CI rehearsal of commit d237711 in 32.9, 21.1 and 57.5 minutes, under the bench's limit of 95 minutes in signoff/keet.toml. A run that stops is still possible at a corner or after a change of the circuit, because each stop is a single runaway iterate, and the stops reproduce exactly for one deck.
 
 Over 150 to 400 us at tt the mean frequency at xtrtol 7 was 948.33 kHz. The clean case of the ripple deck (reltol 1e-4, no co-simulation, started near the lock point) settled to 948.81 kHz with trapezoidal and 948.76 kHz with gear integration over 60 to 100 us, so the looser deck reads about 0.05 percent low.
 
@@ -168,7 +168,7 @@ The CI rehearsal of commit 1494e8e read a ripple shift of 1.070 percent at tt_1v
 Lock error grows with the drive frequency
 -----------------------------------------
 
-The loop bench in signoff sim (xtrtol 5) locked at -0.137 percent at ss_1v08_m35C (f0 150.64 kHz), -0.483 percent at tt_1v20_27C (238.43 kHz) and -1.930 percent at ff_1v32_125C (444.49 kHz). The three fit a constant of +0.89 percent and a slope of -0.63 percent per 100 kHz of f0 (-0.05, -0.60 and -1.89 percent from the fit). Scratch copies of the deck gave -0.126 percent at ss (xtrtol 4) and -1.526 percent at ff (xtrtol 7), so two decks that differ only in the step control differ by 0.4 percent at ff: the mean over the gate carries a numerical spread of a few tenths of a percent at reltol 1e-3, and the typical figure's margin of 0.017 percent lies inside it. The constant is near the +0.6 percent that the plan expects from the 7th and 9th harmonics, which the outer detector segments are to trim. The slope is a fixed delay: with 1.5 times the phase error, -0.63 percent per 100 kHz is an effective skew of about 6.6 ns between the drive edges at the bridge and the demodulation, against 0.3 ns in the plan's budget. Which path carries it (the drive inverters, the chopper buffers, the slices, the 8 um divider or the slow ck edges of the VCO) was not measured. The detector alone with ck from a source with 1 ns edges (scratch copies of the mismatch bench without mismatch) crosses zero at -0.214 percent at tt and -0.849 percent at ff, a slope of -0.31 percent per 100 kHz (about 3.3 ns) and an intercept of +0.52 percent. So about 3.3 ns of the skew lies in the divider, the drive, the bridge and the buffer, and the rest comes with the VCO's slow ck edges or the OTA in the closed loop.
+The loop bench in signoff sim (xtrtol 5) locked at -0.137 percent at ss_1v08_m35C (f0 150.64 kHz), -0.483 percent at tt_1v20_27C (238.43 kHz) and -1.930 percent at ff_1v32_125C (444.49 kHz). The three fit a constant of +0.89 percent and a slope of -0.63 percent per 100 kHz of f0 (-0.05, -0.60 and -1.89 percent from the fit). Scratch copies of the deck gave -0.126 percent at ss (xtrtol 4) and -1.526 percent at ff (xtrtol 7), so two decks that differ only in the step control differ by 0.4 percent at ff: the mean over the gate carries a numerical spread of a few tenths of a percent at reltol 1e-3, and the typical figure's margin of 0.017 percent lies inside it. The constant is near the +0.6 percent that the plan expects from the 7th and 9th harmonics, which the outer detector segments are to trim. The slope is a fixed delay: with 1.5 times the phase error, -0.63 percent per 100 kHz is an effective skew of about 6.6 ns between the drive edges at the bridge and the demodulation, against 0.3 ns in the plan's budget. Which path carries it (the drive inverters, the chopper buffers, the slices, the 8 um divider or the slow ck edges of the VCO) was not measured. The detector alone with ck from a source with 1 ns edges and op and on held at 0.82 V (signoff sim of the mismatch bench of commit f2ad7d7 without mismatch, with f0_design at each corner's f0) crosses zero at -0.214 percent at tt and -0.835 percent at ff, a slope of -0.30 percent per 100 kHz (about 3.2 ns) and an intercept of +0.50 percent. So about 3.2 ns of the skew lies in the divider, the drive, the bridge and the buffer, and the rest comes with the VCO's slow ck edges or the OTA in the closed loop.
 
 A 12 us run of that bench at ff (ck from the source, every phase and chopper line saved) points at the divider. Each phase rises 55 to 94 ns after the ck edge that clocks it: 81 to 94 ns for the counter phases p0, p90, p180 and p270, and 55 to 59 ns for the retimed p45, p135, p225 and p315. Against p0, the retimed phases therefore sit 5.5 to 6.0 degrees early (p45 at 39.5 degrees, p315 at 309.0), and p270 2.0 degrees early. The 8 um logic of the flip-flops makes clock-to-q tens of nanoseconds, and the counter flip-flops' outputs carry more load (the other flip-flops' inputs) than the retiming ones'. The phase lines are also loaded unequally: p0 and p180 drive a seven-finger centre drive inverter (about 190 fF of gate) and a strobe NAND of 8 um devices (about 130 fF), while p90 and p270 drive one chopper inverter (about 6 fF). The plan asks for drive and chopper buffers of the same cells with matched loads. A constant delay error of tens of nanoseconds is a phase error that grows with f0, as seen. The fix is not made yet: a last rank that retimes all eight phases alike, with fast output stages and equal loads on every phase line, would remove it, and needs the loop rerun at every corner. (The same bench at ss is not valid: its averaging window ends after its 36 us transient at f0 = 150.6 kHz.) In the same bench, 2 percent more length on both first detector segments moved the crossing against their own f0 by +0.76 percent and on both third segments by -0.72 percent, about 0.38 percent per percent of one outer segment, so the trim has range enough. ff misses lock_error_corners. The skew is to be removed first, because the trim cannot cancel a term that grows with frequency.
 
@@ -185,7 +185,7 @@ The attempt, built and simulated but not adopted:
 What it gave:
 
 - Phase edges at ff, ck from the source: 57 to 72 ns after the ck edge on the rising rank and 63 to 64 ns on the falling rank. Each segment's drive edges now come 0.5 to 1.9 ns after its chopper lines, against 7.3 ns before on the centre segment.
-- Detector zero with ck from the source and op and on held at 0.82 V (drive periods 4 to 8, scratch): +0.360, +0.195 and +0.282 percent at ss, tt and ff, against +0.036, -0.214 and -0.888 percent before. The term that grew with f0 is gone from this bench.
+- Detector zero with ck from the source and op and on held at 0.82 V (drive periods 4 to 8, scratch): +0.360, +0.195 and +0.282 percent at ss, tt and ff, against +0.036, -0.214 and -0.835 percent on the present divider (the tt and ff figures from signoff sim of the mismatch bench of commit f2ad7d7 without mismatch). The term that grew with f0 is gone from this bench.
 - The whole loop, signoff sim of the loop bench with the attempt in place: +0.127 percent at ss_1v08_m35C (count 590, 0 LSB, 28.9 uA), and -0.518 percent at tt_1v20_27C (count 926, 0 LSB, 48.1 uA). At ff_1v32_125C the run did not end within the bench's 95 minutes, and signoff stopped it. The typical figure misses its 0.5 percent by 0.018 percent, against -0.483 percent before. At ss the drive-period average stayed within 0.1 percent from 890 us, where the present design never settled.
 - Run time: the divider has 10 flip-flops instead of 4, about 40 percent more devices in the loop. The ss and tt runs took 49 and 72 minutes, against 28.1 and 42.8 minutes for the present design in signoff sim, with up to seven other simulations on the 8 cores.
 - With 50 mV of ripple (scratch copy of the ripple deck at tt, 120 us, gear and reltol 1e-4) the drive-period frequency swung between 934 and 970 kHz. The mean over 40 to 120 us moved by +0.34 percent and over the deck's window of 40 to 59.9 us by +1.31 percent. Ten slow flip-flops now set the phase edges, and each edge's delay follows the supply (entry 'Loop wander under supply ripple').
@@ -195,16 +195,22 @@ Why the loop did not follow the detector bench: with keet_ota in place of the he
 Detector zero moved by the integrator
 -------------------------------------
 
-Held at 0.82 V by sources, op and on hide two effects that the loop has. In the runs with keet_ota in place at tt (above), op and on averaged 0.82165 and 0.82323 V, 1.58 mV apart. With the sources set to those two levels, the held bench's zero at tt moved from +0.195 to -0.094 percent: the buffer's outputs draw 3.1 nA more on one side for 1.58 mV, a differential output resistance of about 0.5 MOhm (the class-A sources on the common-gate drains, seen through the commutators as a plain load, which the chopping does not cancel). The remaining -0.40 percent is not explained. At ff op and on sit at 1.0125 and 1.0147 V, 2.2 mV apart, where the held bench holds them at 0.82 V, so that bench is not at the loop's operating point there. The integrator's inputs carry the ripple of the commutated current at twice the drive frequency, and the drains' capacitance is switched between op and on at every commutation. An ideal 20 pF capacitor from op to on, which takes most of the differential part of that ripple, moved the zero only from -0.56 to -0.49 percent at tt and from -1.60 to -1.45 percent at ff (same scratch bench, present divider), so that ripple is not the main term either. The OTA's offset is random as well as systematic, and the mismatch bench holds op and on, so the lock-error sigma over 30 seeds does not hold this term yet. At 0.5 MOhm, 1 mV of OTA offset is about 0.18 percent of lock error at tt.
+Held at 0.82 V by sources, op and on hide two effects that the loop has. In the runs with keet_ota in place at tt (above), op and on averaged 0.82165 and 0.82323 V, 1.58 mV apart. With the sources set to those two levels, the held bench's zero at tt moved from +0.195 to -0.094 percent, a run made on the equal-rank divider of the entry above, which is not in the design: the buffer's outputs draw 3.1 nA more on one side for 1.58 mV, a differential output resistance of about 0.5 MOhm (the class-A sources on the common-gate drains, seen through the commutators as a plain load, which the chopping does not cancel). The remaining -0.40 percent is not explained. At ff op and on sit at 1.0125 and 1.0147 V, 2.2 mV apart, where the held bench holds them at 0.82 V, so that bench is not at the loop's operating point there. The integrator's inputs carry the ripple of the commutated current at twice the drive frequency, and the drains' capacitance is switched between op and on at every commutation. An ideal 20 pF capacitor from op to on, which takes most of the differential part of that ripple, moved the zero only from -0.56 to -0.49 percent at tt and from -1.60 to -1.45 percent at ff (same scratch bench, present divider), so that ripple is not the main term either. The OTA's offset is random as well as systematic, and the mismatch bench holds op and on, so the lock-error sigma over 30 seeds does not hold this term yet. At 0.5 MOhm, 1 mV of OTA offset is about 0.18 percent of lock error at tt.
 
 Systematic offset of the integrator
 -----------------------------------
 
 The 1.58 mV between op and on in the entry above is mostly the OTA's own systematic offset, 2.2 mV at the ota bench's operating point, and a hand calculation from that operating point (.op of the ota bench's integrator at tt, on at vdd - 0.37 V) accounts for it. The output stage's sink (8 um / 2 um on nbias) carries 7.56 uA, 6.5 times the tail's 1.16 uA, where the driver-to-mirror ratio of 8 asks for 4 times (4.63 uA at equal gate voltages). The driver then needs a gate voltage of 0.444 V against the mirror's 0.405 V, so the first stage's output sits 39 mV below the mirror node. With a first-stage gain of gm1 / (gds_in + gds_mirror) = 16.0 / (0.85 + 0.06) = 17.6, that is 39 / 17.6 = 2.2 mV at the input, as simulated (op - on = -2.20 mV). The sink's threshold reads 0.204 V against the tail's 0.229 V in the same .op (a wider device, and 0.83 V of drain against the tail's 0.55 V), and in weak inversion those 25 mV give it 1.6 times its width ratio.
 
-With the sink at 5 um the same .op reads -0.47, -0.06 and +1.06 mV at ss, tt and ff (against -1.91, -2.20 and -2.67 mV at 8 um), and the output stage carries 4.04 uA instead of 7.56 uA at tt. The detector with keet_ota in place and ck from a source (scratch bench of the entry above, present divider) then crosses zero at -0.33 percent at tt and -0.84 percent at ff, against -0.56 and -1.60 percent. The change is not in the design yet. signoff sim of the loop bench with it (a scratch copy of the project) locked at -0.202 percent at tt_1v20_27C (count 930, 0 LSB, 42.8 uA, against -0.483 percent and 46.1 uA), but stopped at ff_1v32_125C with 'timestep too small' at 388.3 us, so the deck's single-iterate stops (entry 'trtol lowered by the co-simulation') come back with this change of the circuit. The same deck outside signoff with the clamp in watch mode (make loop-clamped's run, logging only) stopped at the same 388.274 us. From 385.08 us on it logged Newton iterates of -2.26 to -0.76 V on ck, at the VCO's output buffer and the divider's first clock inverter. Its 400-line log limit was used up within that time point, so the iterates of the stop itself are not in the log, and the ota and loop-gain benches were not rerun with it. What is left at ff after the offset is the unexplained term of the entry above.
+With the sink at 5 um the same .op reads -0.47, -0.06 and +1.06 mV at ss, tt and ff (against -1.91, -2.20 and -2.67 mV at 8 um), and the output stage carries 4.04 uA instead of 7.56 uA at tt. The detector with keet_ota in place and ck from a source (scratch bench of the entry above, present divider) then crosses zero at -0.33 percent at tt and -0.84 percent at ff, against -0.56 and -1.60 percent. The change is not in the design yet. signoff sim of the loop bench with it (a scratch copy of the project) locked at -0.202 percent at tt_1v20_27C (count 930, 0 LSB, 42.8 uA, against -0.483 percent and 46.1 uA), but stopped at ff_1v32_125C with 'timestep too small' at 388.3 us, so the deck's single-iterate stops (entry 'trtol lowered by the co-simulation') come back with this change of the circuit. The same deck outside signoff with the clamp in watch mode (the clamped loop run, logging only) stopped at the same 388.274 us. From 385.08 us on it logged Newton iterates of -2.26 to -0.76 V on ck, at the VCO's output buffer and the divider's first clock inverter. Its 400-line log limit was used up within that time point, so the iterates of the stop itself are not in the log, and the ota and loop-gain benches were not rerun with it. What is left at ff after the offset is the unexplained term of the entry above.
 
 Mismatch bench off the bridge centre
 ------------------------------------
 
 The mismatch bench clocks the detector at four times a design f0 and extrapolates each sample's zero crossing from there with the sample's own slope. Its design f0 was still 232.28 kHz, the centre of the bridge before the wells, while the bridge as simulated now centres at 238.43 kHz. Each sample was then read 2.6 percent away from its lock, where the spread of the slope adds to the spread of the crossing. The bench now takes 238.43 kHz once, as a parameter that its control block reads. The CI rehearsal of commit 1494e8e gave a lock-error sigma of 0.205 percent over 30 samples, with the detector gain spread by 4.6 percent (sigma).
+
+Newton clamp retired
+--------------------
+
+The Newton clamp (tools/osdi_clamp.c, a pass-through library for the kit's compiled PSP103 and R3-CMC) and the script that ran the loop deck outside signoff through it (tools/loop_run.py, make loop-clamped) served to find where runaway iterates start, as the entries above describe. The loop deck now runs through inside signoff at every corner, and signoff loads the kit's own libraries ahead of any that a configuration adds, so a clamped run can no longer stand in for a sign-off run. Both files and the make target were removed. A deck that stops with 'timestep too small' is now diagnosed from signoff's own run folder.
+

@@ -1,4 +1,4 @@
-"""Post steps of the loop, supply, ripple and vco benches."""
+"""Post steps of the lock, loop, supply, ripple and vco benches."""
 
 import argparse
 import os
@@ -6,11 +6,18 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import figures
 from .reference import run_reference
 from .waveform import MeasurementError, read_columns, read_trace, rising_edges, falling_edges
 
 FAST_PERIODS = 32
+
+# Drive periods of three ringing cycles of the loop, the least window that averages its
+# ringing out, and the settling band
+WINDOW_PERIODS = 24
+SETTLE_TOLERANCE = 1e-3
 
 
 def run_folder():
@@ -45,7 +52,7 @@ def zero_phase_khz(path):
 
 
 def loop(folder, reference=run_reference):
-    """Lock error, settling and count error of the whole loop run.
+    """Mean frequency over the gate and count error of the whole loop run.
 
     reference simulates the f0 reference of the run and returns its phase file."""
     f0_khz = zero_phase_khz(reference(folder))
@@ -69,16 +76,25 @@ def loop(folder, reference=run_reference):
     edges = rising_edges(time, clock)
 
     locked = figures.mean_frequency(edges, gate_open, gate_close)
-    final = figures.mean_frequency(edges, gate_close - 100e-6, gate_close)
-    settle, settled = figures.settle_time(edges, final, origin=0.0)
     print(f"f0_khz = {f0_khz:.4f}")
     print(f"f_lock_khz = {locked / 1e3:.4f}")
     print(f"error_pct = {figures.shift_pct(locked, 4e3 * f0_khz):.4f}")
-    print(f"settle_us = {settle * 1e6:.3f}")
-    if not settled:
-        print("settle: the drive-period average was still more than 0.1 percent from its final"
-              " value at the end of the record, so settle_us is that end, a lower bound", file=sys.stderr)
     print(f"count_error_lsb = {figures.count_error(log['count'], edges, gate_open, gate_close):.0f}")
+
+
+def lock(folder):
+    """Settling, lock error and in-window spread of the supply-ramp run."""
+    f0_khz = zero_phase_khz(folder / "bridge_phase.txt")
+    time, clock = read_trace(folder / "ck.txt")
+    edges = rising_edges(time, clock)
+    print(f"f0_khz = {f0_khz:.4f}")
+    settle, _, locked, spread, periods = figures.settled_window(
+        edges, tolerance=SETTLE_TOLERANCE, min_periods=WINDOW_PERIODS)
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"window_periods = {periods}")
+    print(f"f_lock_khz = {locked / 1e3:.4f}")
+    print(f"error_pct = {figures.shift_pct(locked, 4e3 * f0_khz):.4f}")
+    print(f"spread_pct = {100 * spread:.4f}")
 
 
 def window_frequencies(folder, names):
@@ -93,16 +109,41 @@ def window_frequencies(folder, names):
     return frequency
 
 
+def plateau_frequencies(folder, names):
+    """Mean frequency and spread of ck.txt over each plateau's window that the deck printed.
+
+    Each window must hold WINDOW_PERIODS whole drive periods. The spread is the sigma of
+    the drive-period frequencies in the window relative to their mean."""
+    keys = [f"window_{name}_{end}_us" for name in names for end in ("start", "stop")]
+    log = logged_values(folder / "run.log", keys)
+    last = max(log[f"window_{name}_stop_us"] for name in names) * 1e-6
+    time, clock = read_trace(folder / "ck.txt", until=last)
+    edges = rising_edges(time, clock)
+    frequency = {}
+    for name in names:
+        start, stop = log[f"window_{name}_start_us"] * 1e-6, log[f"window_{name}_stop_us"] * 1e-6
+        inside = edges[(edges >= start) & (edges <= stop)]
+        _, period_frequency = figures.period_average(inside)
+        if len(period_frequency) < WINDOW_PERIODS:
+            raise MeasurementError(
+                f"window {name} holds {len(period_frequency)} drive periods, fewer than {WINDOW_PERIODS}")
+        frequency[name] = figures.mean_frequency(edges, start, stop)
+        spread = 100 * np.std(period_frequency) / frequency[name]
+        print(f"f_{name}_khz = {frequency[name] / 1e3:.4f}")
+        print(f"spread_{name}_pct = {spread:.4f}")
+    return frequency
+
+
 def supply(folder):
     """Spread of the locked frequency over the supply range, against 1.20 V."""
-    locked = window_frequencies(folder, ("1v08", "1v20", "1v32"))
+    locked = plateau_frequencies(folder, ("1v08", "1v20", "1v32"))
     shift = figures.worst_shift_pct([locked["1v08"], locked["1v32"]], locked["1v20"])
     print(f"shift_pct = {shift:.4f}")
 
 
 def ripple(folder):
     """Shift of the mean locked frequency under supply ripple, against a clean run."""
-    locked = window_frequencies(folder, ("clean", "ripple"))
+    locked = plateau_frequencies(folder, ("clean", "ripple"))
     print(f"shift_pct = {abs(figures.shift_pct(locked['ripple'], locked['clean'])):.4f}")
 
 
@@ -115,7 +156,7 @@ def vco(folder):
     print(f"high_margin_pct = {figures.shift_pct(frequency['high'], target):.3f}")
 
 
-BENCHES = {"loop": loop, "supply": supply, "ripple": ripple, "vco": vco}
+BENCHES = {"lock": lock, "loop": loop, "supply": supply, "ripple": ripple, "vco": vco}
 
 
 def main(argv=None):

@@ -32,12 +32,9 @@ def run_reference(folder):
     if not (folder / "cells.spice").is_file():
         raise MeasurementError(f"{folder}: no cells.spice beside the run deck")
     shutil.copy(folder / "cells.spice", work / "cells.spice")
-    # signoff's runs find their models through SPICE_USERINIT_DIR, and tools/loop_run.py
-    # writes a .spiceinit into the run folder
+    # find the kit's models as signoff's run did
     if "SPICE_USERINIT_DIR" not in os.environ:
-        if not (folder / ".spiceinit").is_file():
-            raise MeasurementError(f"{folder}: neither SPICE_USERINIT_DIR nor a .spiceinit to load the kit's models")
-        shutil.copy(folder / ".spiceinit", work / ".spiceinit")
+        raise MeasurementError("SPICE_USERINIT_DIR is not set, so the kit's models cannot be loaded")
     phase = work / "bridge_phase.txt"
     phase.unlink(missing_ok=True)
     with open(work / "run.log", "w") as log:

@@ -2,7 +2,7 @@
 
 .subckt keet_div_inverter vdd vss a y
 * PMOS twice the NMOS for equal edges
-* Long gates cut the inner currents 16-fold and slow the inner edges. A latch that
+* Long gates (a W/L four times below 2 um gates) cut the inner currents and slow the inner edges. A latch that
 * switched inside one 20 ns time step sent PSP103's Newton iterates off (loop deck at ss).
 xpull_up y a vdd vdd sg13_lv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xpull_down y a vss vss sg13_lv_nmos w=0.5u l=8u as=0.15p ad=0.15p ps=1.6u pd=1.6u

@@ -35,6 +35,17 @@ def swept_square(frequency_of_time, stop, step=2e-9, vdd=VDD):
     return time, value
 
 
+def phase_square(frequency_of_time, stop, edge=1e-9, vdd=VDD, grid=1e-9):
+    """Square wave whose edges fall where the phase of frequency_of_time crosses whole and half cycles."""
+    time = np.arange(0.0, stop, grid)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency_of_time(time[1:]) + frequency_of_time(time[:-1])) * grid)])
+    rising = np.interp(np.arange(1, int(phase[-1])), phase, time)
+    falling = np.interp(np.arange(1, int(phase[-1])) - 0.5, phase, time)
+    corners = np.column_stack([falling - edge / 2, falling + edge / 2, rising - edge / 2, rising + edge / 2]).ravel()
+    levels = np.tile([vdd, 0.0, 0.0, vdd], len(rising))
+    return np.concatenate([[0.0], corners, [stop]]), np.concatenate([[vdd], levels, [vdd]])
+
+
 def write_trace(path, time, value):
     np.savetxt(path, np.column_stack([time, value]), fmt="%.9e")
 
@@ -184,19 +195,101 @@ def test_reference_deck_needs_the_cells_line(tmp_path):
         reference.reference_deck(run_deck)
 
 
-@pytest.mark.parametrize("low, high", [(0.998, 1.001), (1.001, 0.998)])
-def test_supply_post_both_orders(tmp_path, capsys, low, high):
-    (tmp_path / "run.log").write_text("window_start_us = 10\nwindow_stop_us = 60\n")
-    for name, scale in (("1v08", low), ("1v20", 1.0), ("1v32", high)):
-        write_trace(tmp_path / f"ck_{name}.txt", *square(1e6 * scale, 70e-6))
+def write_phase(folder, f0):
+    """An .ac phase file of a Wien bridge centred on f0."""
+    frequency = np.logspace(4, 7, 61)
+    x = frequency / f0
+    np.savetxt(folder / "bridge_phase.txt",
+               np.column_stack([frequency, np.degrees(-np.arctan2(x - 1 / x, 3.0))]))
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# lock post step on a supply-ramp run
+@pytest.mark.parametrize("start_scale", [1.05, 0.95])
+def test_lock_post_settling_and_error(tmp_path, capsys, start_scale):
+    f0, error = 236e3, 0.004
+    locked = 4 * f0 * (1 + error)
+    step = 60e-6
+    write_phase(tmp_path, f0)
+    write_trace(tmp_path / "ck.txt", *phase_square(lambda t: np.where(t < step, locked * start_scale, locked), 260e-6))
+    post.lock(tmp_path)
+    printed = printed_figures(capsys)
+    assert float(printed["f0_khz"]) == pytest.approx(236.0, rel=1e-4)
+    assert step <= printed["settle_us"] * 1e-6 <= step + 4 / locked
+    assert printed["error_pct"] == pytest.approx(100 * error, abs=1e-3)
+    assert printed["spread_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert printed["window_periods"] >= 24
+
+
+def test_lock_post_spread_of_a_ringing_lock(tmp_path, capsys):
+    f0, ring = 236e3, 4e-4
+    locked = 4 * f0
+    drive = 1 / f0
+    write_phase(tmp_path, f0)
+    write_trace(tmp_path / "ck.txt", *phase_square(
+        lambda t: locked * (1 + ring * np.sin(2 * np.pi * t / (8 * drive))), 240e-6))
+    post.lock(tmp_path)
+    printed = printed_figures(capsys)
+
+    # a drive-period mean of a sine of eight drive periods keeps sin(pi/8)/(pi/8) of it
+    expected = 100 * ring / math.sqrt(2) * math.sin(math.pi / 8) / (math.pi / 8)
+    assert printed["settle_us"] * 1e-6 <= 2 * drive
+    assert printed["spread_pct"] == pytest.approx(expected, rel=0.1)
+    assert printed["error_pct"] == pytest.approx(0.0, abs=1e-2)
+
+
+def test_lock_post_fails_when_the_settled_window_is_short(tmp_path, capsys):
+    f0 = 236e3
+    locked = 4 * f0
+    write_phase(tmp_path, f0)
+    write_trace(tmp_path / "ck.txt", *phase_square(lambda t: np.where(t < 100e-6, 1.05 * locked, locked), 160e-6))
+    with pytest.raises(MeasurementError, match="drive periods"):
+        post.lock(tmp_path)
+    assert "error_pct" not in capsys.readouterr().out
+
+
+# supply and ripple post steps on one run of several plateaus
+def plateau_run(folder, frequencies, window=120e-6, plateau=150e-6):
+    """One ck.txt whose frequency steps through plateaus, with each plateau's window in run.log."""
+    edges = plateau * np.arange(1, len(frequencies) + 1)
+    values = list(frequencies.values())
+    write_trace(folder / "ck.txt", *phase_square(
+        lambda t: np.select([t < edge for edge in edges], values, values[-1]), edges[-1] + 1e-6))
+    lines = []
+    for name, edge in zip(frequencies, edges):
+        lines += [f"window_{name}_start_us = {(edge - window) * 1e6:.4f}", f"window_{name}_stop_us = {edge * 1e6:.4f}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("low, high, worst", [(0.997, 1.001, 0.3), (1.001, 0.997, 0.3), (1.002, 0.9995, 0.2)])
+def test_supply_post_picks_the_worst_level(tmp_path, capsys, low, high, worst):
+    plateau_run(tmp_path, {"1v08": 1e6 * low, "1v20": 1e6, "1v32": 1e6 * high})
     post.supply(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["shift_pct"]) == pytest.approx(0.2, abs=2e-3)
+    printed = printed_figures(capsys)
+    assert printed["shift_pct"] == pytest.approx(worst, abs=1e-3)
+    assert printed["f_1v20_khz"] == pytest.approx(1000.0, rel=1e-6)
+    assert printed["spread_1v08_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_ripple_post_fails_on_missing_run(tmp_path):
-    (tmp_path / "run.log").write_text("window_start_us = 10\nwindow_stop_us = 60\n")
-    write_trace(tmp_path / "ck_clean.txt", *square(1e6, 70e-6))
+@pytest.mark.parametrize("scale, shift", [(1.1, 10.0), (0.9, 10.0), (1.0005, 0.05)])
+def test_ripple_post_against_the_clean_run(tmp_path, capsys, scale, shift):
+    plateau_run(tmp_path, {"clean": 1e6, "ripple": 1e6 * scale})
+    post.ripple(tmp_path)
+    assert printed_figures(capsys)["shift_pct"] == pytest.approx(shift, abs=1e-3)
+
+
+def test_plateau_window_needs_three_ringing_cycles(tmp_path):
+    plateau_run(tmp_path, {"clean": 1e6, "ripple": 1e6}, window=60e-6)
+    with pytest.raises(MeasurementError, match="drive periods"):
+        post.ripple(tmp_path)
+
+
+def test_ripple_post_fails_on_missing_window(tmp_path):
+    plateau_run(tmp_path, {"clean": 1e6})
     assert post.main(["ripple", "--folder", str(tmp_path)]) == 1
 
 

@@ -7,29 +7,22 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-ROW_FILES = ("signoff/keet.limits.toml", "signoff/keet.toml")
 PASSIVES = {None: "typical", "wcs": "wcs", "bcs": "bcs"}
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<text>.*)$")
+VERDICT = re.compile(r"^row (?P<row>\w+), (?P<verdict>[^:]+): (?P<text>.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
 
-def limit_rows():
-    """Rows of the sign-off configuration by figure, as (name, min, max, unit)."""
-    found = {}
-    for name in ROW_FILES:
-        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
-            if row.get("stretch") or row.get("corners"):
-                continue
-            found.setdefault(row["figure"], []).append((row["name"], row.get("min"), row.get("max"), row.get("unit", "")))
-    return found
-
-
 def read_run(path, benches):
-    """Figures, faults and run time from one log of signoff sim."""
-    results, elapsed = [], None
+    """Figure lines, signoff's row verdicts and the run time of one log of signoff sim."""
+    results, verdicts, elapsed = [], [], None
     for line in path.read_text(errors="replace").splitlines():
         if line.startswith("elapsed_s = "):
             elapsed = float(line.split("=", 1)[1])
+            continue
+        verdict = VERDICT.match(line)
+        if verdict:
+            verdicts.append((verdict["row"], verdict["verdict"].strip(), verdict["text"].strip()))
             continue
         match = SUMMARY.match(line)
         if not match or match["bench"] not in benches:
@@ -41,32 +34,7 @@ def read_run(path, benches):
             results.append((match["bench"], match["where"].strip(), figures, None))
         else:
             results.append((match["bench"], match["where"].strip(), {}, match["text"].strip()))
-    return results, elapsed
-
-
-def judge(value, row):
-    """Met or missed against one row's limits."""
-    _, low, high, _ = row
-
-    # judge both ends of a figure that was printed more than once (a..b)
-    try:
-        numbers = [float(word) for word in value.split("..")]
-    except ValueError:
-        return "missed (no figure)"
-    if any(low is not None and number < low or high is not None and number > high for number in numbers):
-        return "missed"
-    return "met"
-
-
-def limit_text(row):
-    """A row's limits in words."""
-    name, low, high, unit = row
-    unit = f" {unit}" if unit else ""
-    if low is not None and high is not None:
-        return f"{low} to {high}{unit} ({name})"
-    if low is not None:
-        return f"at least {low}{unit} ({name})"
-    return f"at most {high}{unit} ({name})"
+    return results, verdicts, elapsed
 
 
 def list_table(header, rows, widths):
@@ -88,53 +56,40 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", help="configuration of the crossings")
     parser.add_argument("logs", nargs="+", help="logs of signoff sim, one a bench and crossing")
+    parser.add_argument("--commit", required=True, help="commit of the design that the runs simulated")
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.rst"))
     arguments = parser.parse_args(argv)
 
-    # read the configuration and the rows
+    # read the crossings and the benches that ran
     config = tomllib.loads(Path(arguments.config).read_text())
-    benches = [bench["name"] for bench in config["bench"]]
+    benches = list(dict.fromkeys(Path(name).parent.name for name in arguments.logs))
     ran = {Path(name).stem for name in arguments.logs}
     ran_pairs = {(Path(name).parent.name, Path(name).stem) for name in arguments.logs}
     corners = [corner for corner in config["corner"] if corner["name"] in ran]
-    rows = limit_rows()
 
     # read every run
-    runs, times = [], {}
+    verdicts, others, failed, times = [], [], [], {}
     for name in arguments.logs:
         path = Path(name)
-        results, elapsed = read_run(path, benches)
+        results, rows, elapsed = read_run(path, benches)
         bench, corner = path.parent.name, path.stem
-        print(f"crossings_table: {bench} {corner}: {len(results)} result lines")
-        if not results:
-            results = [(bench, corner, {}, f"no result line; see {path}")]
-        runs.extend(results)
+        print(f"crossings_table: {bench} {corner}: {len(results)} result lines, {len(rows)} row verdicts")
+        if not rows:
+            failed.append([bench, corner, f"no row verdict; see {path}"])
+        for row, verdict, text in rows:
+            verdicts.append([bench, corner, row, verdict, text])
+        for _, where, figures, fault in results:
+            if fault:
+                failed.append([bench, where, fault])
+            elif figures:
+                others.append([bench, where, ", ".join(f"{key} = {value}" for key, value in figures.items())])
         if elapsed is not None:
             times[bench] = times.get(bench, 0) + elapsed
-
-    # judge the row figures and gather the others
-    judged, others, failed = [], [], []
     order = {name: index for index, name in enumerate(benches)}
-    runs.sort(key=lambda run: (order.get(run[0], len(order)), run[1]))
-    for bench, where, figures, fault in runs:
-        if fault:
-            failed.append([bench, where, fault])
-        for figure, bench_rows in rows.items():
-            owner, name = figure.split(".", 1)
-            if owner != bench:
-                continue
-            for row in bench_rows:
-                if fault:
-                    judged.append([bench, where, name, "none", limit_text(row), "missed (run failed)"])
-                elif name not in figures:
-                    judged.append([bench, where, name, "none", limit_text(row), "missed (not printed)"])
-                else:
-                    judged.append([bench, where, name, figures[name], limit_text(row), judge(figures[name], row)])
-        extra = [f"{name} = {value}" for name, value in figures.items() if f"{bench}.{name}" not in rows]
-        if extra:
-            others.append([bench, where, ", ".join(extra)])
-    missed = [entry for entry in judged if entry[5] != "met"]
-    print(f"crossings_table: {len(judged)} row figures, {len(missed)} missed, {len(failed)} failed runs")
+    verdicts.sort(key=lambda entry: (order[entry[0]], entry[1], entry[2]))
+    others.sort(key=lambda entry: (order[entry[0]], entry[1]))
+    met = [entry for entry in verdicts if entry[3].startswith("met")]
+    print(f"crossings_table: {len(verdicts)} row verdicts, {len(met)} met, {len(failed)} failed runs")
 
     # write the document
     lines = [
@@ -150,14 +105,14 @@ def main(argv=None):
         "Slow MOS runs against bcs rhigh and cap_cmim, and fast MOS against wcs, each at -35 C and 125 C and at its own supply. "
         "These are the cases where the VCO must reach its highest and lowest frequency (4 f0 near 1.78 MHz and 0.60 MHz).",
         "",
-        "Each block bench of the sign-off configuration runs once at every crossing, outside CI, "
-        f"from {arguments.config}. "
-        "That configuration has the cells, options and benches of signoff/keet.toml and no rows of its own. "
-        "Each figure is held to the row of signoff/keet.limits.toml or signoff/keet.toml that judges it at the locked corners. "
+        f"The runs below simulated the design of commit {arguments.commit}. "
+        "Each block bench runs once at every crossing, outside CI, through signoff sim of "
+        f"{arguments.config}, which adds the crossings to the corners of signoff/keet.toml. "
+        "Every verdict is the one that signoff sim printed for the row at that crossing, with its worst figure and limit. "
         "The loopgain bench simulates keet_cb as drawn and extracted. "
         "The cb and ota benches include the schematic of their own block, whose core they open for Tian's probe, "
         "and every other block is its schematic. "
-        "The bias bench runs at both supply ramps of its row (1 us and 1 ms). "
+        "The bias bench runs at both supply ramps of its rows (1 us and 1 ms). "
         "The bridge bench is left out because its row holds at typical passives and 27 C only.",
         "",
         "To run every bench at every crossing and write this file, enter::",
@@ -179,21 +134,21 @@ def main(argv=None):
             [corner_text(corner, [bench for bench in benches if (bench, corner["name"]) in ran_pairs]) for corner in corners],
             [22, 8, 10, 14, 16, 30],
         ),
-        "Row figures",
-        "-----------",
+        "Row verdicts",
+        "------------",
         "",
-        f"{len(judged) - len(missed)} of {len(judged)} row figures are met.",
+        f"{len(met)} of {len(verdicts)} row verdicts are met.",
         "",
-        *list_table(["Bench", "Crossing", "Figure", "Value", "Limit", "Result"], judged, [10, 26, 18, 10, 26, 10]),
+        *list_table(["Bench", "Crossing", "Row", "Verdict", "Worst figure and limit"], verdicts, [10, 22, 18, 16, 34]),
     ]
     if failed:
         lines += ["Failed runs", "-----------", "", *list_table(["Bench", "Crossing", "Message"], failed, [10, 26, 64])]
     if others:
         lines += [
-            "Other figures",
-            "-------------",
+            "Figures",
+            "-------",
             "",
-            "These figures have no row and are printed for diagnosis.",
+            "Every figure that the benches printed, rows and diagnostics alike.",
             "",
             *list_table(["Bench", "Crossing", "Figures"], others, [10, 26, 64]),
         ]

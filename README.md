@@ -105,7 +105,7 @@ To redraw the picture, run `$PYTHON_EXE layout/keet_cb_png.py` after `make layou
 |---|---|
 | spice/ | one leaf cell a file (keet_bias, keet_vco, keet_div, keet_drive, keet_bridge, keet_cb, keet_ota) and the top level keet.spice |
 | rtl/ | the conversion controller keet_conv.sv and its d_cosim wrapper |
-| bench/ | the ngspice benches that signoff runs, and the f0 reference that the loop bench's post step runs |
+| bench/ | the ngspice benches that signoff runs, the f0 reference that the loop bench's post step runs, and the controller's Icarus testbench |
 | measure/ | the Python measurements that the benches call as their post step |
 | tests/ | pytest cases of the measurements, with their hand-written inputs in tests/cases/ |
 | tools/ | the loop deck run outside signoff (plain or clamped, for diagnosis) and the Newton clamp for the kit's compiled models, which logs or pulls back runaway iterates |
@@ -121,10 +121,12 @@ To redraw the picture, run `$PYTHON_EXE layout/keet_cb_png.py` after `make layou
 | rtc | in | 32.768 kHz RTC clock, synchronised inside |
 | rst_n | in | asynchronous reset, active low |
 | fine | in | 0 selects the fast gate of 32 RTC periods, 1 the fine gate of 4096 |
-| start | in | a rising edge starts a conversion |
+| start | in | high requests a conversion, held until done rises |
 | count[19:0] | out | VCO edges inside the gate, saturating at full scale |
-| done | out | high from the end of a conversion until the next start |
+| done | out | high from the end of a conversion until start falls |
 
-The controller will use a four-phase handshake with its host, which is not built yet (the pending row handshake): start stays high until done rises, done and count hold until start falls, and a new start waits for done to be low. start is synchronised into the VCO domain as rtc is, and fine is latched when start is accepted, so a change of fine during a gate does not change its length. Today's controller already synchronises start and latches fine at its rising edge, but a new rising edge restarts a running gate, and done falls at the next start instead of after start falls.
+The controller follows a four-phase handshake with its host. You set fine and raise start, and hold start high until done rises. done and count then hold for as long as start stays high, and a start held high starts no new conversion. Once you lower start, done falls within three clk periods, and you raise start again only after you have seen done low. start is synchronised into the VCO domain as rtc is, and fine is latched when start is accepted, three clk periods after start rises. fine must therefore be steady from the rise of start for those three periods, and a later change does not alter the gate's length. A low rst_n clears count and done at once, also with the clocks stopped, and aborts a running gate. The controller leaves reset on the second clk edge after rst_n rises.
 
 A conversion opens its gate on the first synchronised RTC rising edge after start and counts clk edges until the 32nd (or 4096th) synchronised RTC edge after it. The count therefore lies within one LSB of the VCO edges between the two RTC edges. In ngspice the controller runs in Icarus through d_cosim, behind a wrapper with one input and one output vector, built by `make rtl`.
+
+`make logic` runs the controller's testbench (bench/keet_conv_tb.sv) in Icarus. The VCO is a clock of fixed frequency from 536 kHz to 2.7 MHz (9.14 MHz for the saturated count), and the host runs on a clock of its own and samples done through two flip-flops. Every count must equal the clk edges inside the gate and lie within one LSB of the clk edges that the testbench counts between the rtc edges that open and close the gate, and every gate must span exactly 32 or 4096 rtc periods. The cases cover both gates, start held past done, start raised again as soon as done falls, fine changed during a gate, reset during a gate and a saturated count. The testbench prints `reset_unknowns`, the number of unknown output bits seen at and after reset, and then `failures`. `make logic` fails only if the testbench does not compile or does not reach both lines. signoff runs it as the bench logic, and its run takes about 70 s.
