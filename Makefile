@@ -9,7 +9,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl logic layout flow flow-png test pytest signoff loop crossings pending clean
+.PHONY: all rtl logic layout flow flow-png test pytest signoff crossings pending clean
 
 all: rtl layout
 
@@ -77,12 +77,6 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Run the loop bench at one corner through signoff sim, then show its measured figures
-CORNER ?= tt_1v20_27C
-loop: rtl layout
-	signoff sim signoff/keet.toml loop --corner $(CORNER) --out $(BUILD)/loop/$(CORNER)
-	cat $(BUILD)/loop/$(CORNER)/spec/loop/$(CORNER)/post.log
-
 # Run each block bench once at every crossing, outside CI
 CROSSINGS_CONFIG := doc/crossings/keet_crossings.toml
 CROSSINGS_BENCHES := bias cb ota vco loopgain
@@ -91,8 +85,8 @@ CROSSINGS_CORNERS := ss_typ_1v08_m35C ff_bcs_1v08_125C \
 CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSINGS_CORNERS),$(BUILD)/crossings/$(bench)/$(corner).log))
 CROSSINGS_AT_bias := --at ramp=1u,1m
 
-# Tabulate every logged run, including those made with make at the other corners of the
-# configuration, and name the commit that they simulated
+# Tabulate every logged run, including logs made by make build/crossings/BENCH/CORNER.log
+# at the configuration's other corners, and name the commit that they simulated
 CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes)
 crossings: $(CROSSINGS_LOGS)
 	$(PYTHON) tools/crossings_table.py $(CROSSINGS_CONFIG) $(sort $(CROSSINGS_LOGS) $(wildcard $(BUILD)/crossings/*/*.log)) --commit "$(CROSSINGS_COMMIT)" --out doc/crossings.rst

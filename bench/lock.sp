@@ -29,9 +29,10 @@ wrdata bridge_phase.txt phase_deg
 meas ac f0 when phase_deg=0
 
 * ramp and lock
-* The record runs 26 drive periods past the settling limit of 150 us, so a loop that
-* settles in time leaves at least three ringing cycles of eight drive periods to average.
-let stop = 150e-6 + 26 / f0
+* The record runs 26 drive periods past 200 us, so a loop that settles within 200 us
+* leaves at least three ringing cycles of eight drive periods to average, and one that
+* misses the 150 us of its row still gives a lock error.
+let stop = 200e-6 + 26 / f0
 save v(ck)
 tran 5n $&stop 0 20n
 wrdata ck.txt v(ck)

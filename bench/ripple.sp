@@ -3,10 +3,11 @@ KEET locked frequency under supply ripple
 
 * clean supply, then 50 mV peak-to-peak 10 MHz square ripple with 1 ns edges
 * The clean part gets 24 drive periods to settle from the initial condition and the
-* rippled part 16, and each ends with a window of 24 drive periods, three ringing cycles.
-* The level step at ripple_start keeps the rippled supply centred on vdd.
+* rippled part 16, and each ends with a window of 25 drive periods, which holds at least
+* 24 whole ones, three ringing cycles. The level step at ripple_start keeps the rippled
+* supply centred on vdd.
 .param period=4.2u
-.param ripple_start={48 * period}
+.param ripple_start={49 * period}
 vsup vsup 0 {vdd}
 vrip vrip_high vsup PULSE 0 50m {ripple_start} 1n 1n 49n 100n
 vcentre vdd_src vrip_high PWL 0 0 {ripple_start} 0 {ripple_start + 1n} -25m
@@ -33,23 +34,31 @@ let ibridge = i(v.xreference.vp1) + i(v.xreference.vp2) + i(v.xreference.vp3)
 let phase_deg = 180 / pi * cph(ibridge)
 meas ac f0 when phase_deg=0
 let drive_period = 1 / f0
-let ripple_start = 48 * drive_period
-let stop = ripple_start + 40 * drive_period
-let window = 24 * drive_period
-let clean_start_us = (ripple_start - window) * 1e6
-let clean_stop_us = ripple_start * 1e6
-let ripple_start_us = (stop - window) * 1e6
-let ripple_stop_us = stop * 1e6
+let ripple_start = 49 * drive_period
+let stop = ripple_start + 41 * drive_period
+let window = 25 * drive_period
+
+* keep the times as variables, because the transient makes a plot of its own
+let time_us = 1e6 * (ripple_start - window)
+set clean_start_us = "$&time_us"
+let time_us = 1e6 * ripple_start
+set clean_stop_us = "$&time_us"
+let time_us = 1e6 * (stop - window)
+set ripple_start_us = "$&time_us"
+let time_us = 1e6 * stop
+set ripple_stop_us = "$&time_us"
+set stop = "$&stop"
+set drive_period = "$&drive_period"
 
 * clean lock, then the same run with ripple
-alterparam period = $&drive_period
+alterparam period = $drive_period
 reset
 save v(ck)
-tran 5n $&stop 0 20n
+tran 5n $stop 0 20n
 wrdata ck.txt v(ck)
-echo "window_clean_start_us = $&clean_start_us"
-echo "window_clean_stop_us = $&clean_stop_us"
-echo "window_ripple_start_us = $&ripple_start_us"
-echo "window_ripple_stop_us = $&ripple_stop_us"
+echo "window_clean_start_us = $clean_start_us"
+echo "window_clean_stop_us = $clean_stop_us"
+echo "window_ripple_start_us = $ripple_start_us"
+echo "window_ripple_stop_us = $ripple_stop_us"
 .endc
 .end

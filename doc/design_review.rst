@@ -127,3 +127,68 @@ The first cut was read cell by cell, and the cases below were run on it with the
      - unexplained figure
      - The probe was wrong (it drove the whole bridge, so the other inputs' currents came back through op, on and the common-mode loop). Each input is now driven alone, and reads 202 to 376 ohm at every corner.
      - cb bench (rin_ohm, rin_middle_ohm)
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The design with 13 of 23 items met in CI was read netlist by netlist against its own recorded runs, with one DC run of the integrator's offset against supply. The fixes marked planned belong to the work that follows the lock bench and the controller.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Lock error at ff_1v32_125C is -1.93 percent. The centre segment's drive edges arrive 7.3 ns after its chopper edges, because p0 and p180 carry the seven-finger drive inverter and a strobe NAND while p90 and p270 carry one chopper inverter. The OTA's systematic offset (2.2 mV) drives current into the buffer's differential output resistance of 0.16 to 0.5 MOhm.
+     - breaks lock_error_corners
+     - Planned: equal loads on all eight phase lines, cascoded class-A sources in keet_cb for at least 10 MOhm with a fixed common-mode reference, and the OTA sink sized for zero systematic offset.
+     - lock_error_corners (bench lock); a skew bench and the held and integrator-loaded detector zeros (planned)
+   * - D2
+     - The mismatch bench held op and on with sources, so the OTA's random offset never entered lock_error_sigma. With a 4u/1u input pair the offset sigma is about 2.6 mV (estimate), about 0.48 percent of lock-error sigma.
+     - false pass of a binding row
+     - The mismatch bench loads the detector with keet_ota, whose out is reset to the loop's control level for the first drive period. The cascode of D1 is to cut the term (planned).
+     - lock_error_sigma (bench mismatch, 30 samples)
+   * - D3
+     - supply_sensitivity was not run, because the locked row gave no reason for a bench that sets its own supply. The supply deck also started every supply from vctrl = 0.6 V and averaged over 40 to 60 us, before the loop had settled and over less than one ringing cycle.
+     - the main figure unmeasured
+     - The locked row carries the reason. The deck holds 1.08, 1.20 and 1.32 V in turn in one run, so each level starts from the lock of the one before, and averages over 24 whole drive periods (three ringing cycles) with the spread printed beside each.
+     - supply_sensitivity at every corner in CI (bench supply)
+   * - D4
+     - Ripple shift is 1.07 percent at tt. The 8 um divider's edges take 55 to 94 ns, and 25 mV of ripple moves each by 2 to 4 ns, which keeps the loop's ringing mode going. The 20 us window read a phase of that wander.
+     - breaks ripple_shift
+     - Windows of 24 drive periods, clean and with ripple, in one run (built). Faster phase edges or a filtered divider supply with the skew fix of D1 (planned).
+     - ripple_shift at every corner in CI (bench ripple)
+   * - D5
+     - Settling could not be judged on the co-simulated deck, whose drive-period frequency carries 0.34 percent of numerical jitter at reltol 1e-3. The gain per drive period of 0.59 also leaves the sampled loop ringing for about eight drive periods.
+     - settling unmeasured
+     - The lock bench runs the whole IP without the controller from a 10 us supply ramp at reltol 1e-4, and the lock-error rows and settling read it. The gain per drive period from a z-domain model of the sampled loop (planned).
+     - settling, lock_error_typical and lock_error_corners (bench lock), with the in-window spread printed
+   * - D6
+     - The lock-error rows are judged with the bridge as a lumped view (+1.03 percent centre) while the drawn bridge sits at +0.38 percent extracted.
+     - the extracted-core condition unmet
+     - Planned: fewer, longer rhigh units in the same pattern, the layout key in signoff/keet.toml and the lumped view removed.
+     - pending row extracted_loop until then
+   * - D7
+     - The bias start-up figure clamps a negative time to zero, so a reference that never starts prints 0 us, a pass.
+     - a check that cannot fail
+     - The bias bench prints the reference current at the end of its run, and the project row bias_current holds it at 0.4 uA or more.
+     - bias_current (bench bias, both ramps, every corner)
+   * - D8
+     - The buffer's common-mode sense joins op and on in one pair, so it follows the higher node once they split, and nothing restores the lower one.
+     - start-up hazard
+     - Planned: two sense pairs, op and on each against a fixed reference, summed.
+     - lock bench from the supply ramp at every corner
+   * - D9
+     - The open-loop detector benches feed ck with 1 ns edges where the VCO's own take 4 to 18 ns, and hold op and on at 0.82 V where the loop sits at 1.01 V at ff.
+     - benches off the operating point
+     - Planned: ck through a copy of the VCO's output stage, op and on at the common-mode reference.
+     - loopgain and mismatch benches
+   * - D10
+     - The measurement tests passed with the ripple shift doubled and its runs swapped, and with settle_us doubled.
+     - tests that cannot catch a factor of 2
+     - Known-answer tests of the lock, supply and ripple post steps on synthetic runs, with unequal levels in both orders and tolerances that fail a doubled shift, swapped runs or a doubled settling time.
+     - pytest (tests/test_measure.py)

@@ -214,3 +214,17 @@ Newton clamp retired
 
 The Newton clamp (tools/osdi_clamp.c, a pass-through library for the kit's compiled PSP103 and R3-CMC) and the script that ran the loop deck outside signoff through it (tools/loop_run.py, make loop-clamped) served to find where runaway iterates start, as the entries above describe. The loop deck now runs through inside signoff at every corner, and signoff loads the kit's own libraries ahead of any that a configuration adds, so a clamped run can no longer stand in for a sign-off run. Both files and the make target were removed. A deck that stops with 'timestep too small' is now diagnosed from signoff's own run folder.
 
+
+Current buffer bench with its integrator at a rail
+--------------------------------------------------
+
+The cb bench loaded keet_cb with keet_ota on Cint alone, which gives the integrator no DC feedback. Its output sat at a rail, and at ss_1v08_m35C the operating point failed and fell back to ngspice's transient start, as did the ota bench's at tt and ss, whose held nodes (vctrl and the hold capacitor behind open switches) carry only junction leakage. The buffer's input resistance read 244 ohm at tt, where a lone slice with an ideal drain reads 311 ohm and a hand figure is about 300 ohm.
+
+The cb bench now closes the integrator at DC with 10 MOhm across Cint (a pole at 1.6 kHz), and both benches give the held nodes 1 TOhm to vss. Every operating point then converges by gmin stepping at tt, ss and ff. The input resistance reads 310.8, 350.8 and 269.6 ohm at tt, ss and ff, and the phase margins moved by less than 0.2 degrees (56.70, 58.10 and 58.43 degrees for the worst loop, signoff sim of bench cb at commit d1032a7). The drawn buffer's input resistance, judged by signoff/keet_cb.toml, rose from 0.075, 0.111 and 0.062 percent of its segment to 0.095, 0.108 and 0.082 percent. With the clocks parked, the buffer's outputs carry about 2 nA of differential current at tt, which the 10 MOhm turns into 20 mV between out and op.
+
+The operating points now agree with the lock run's locked state at tt (the lock bench with its integrator nodes saved, a scratch copy, means over the last 24 drive periods): op and on sit at 0.8221 and 0.8243 V in the cb bench against 0.8216 and 0.8233 V in the lock run. The ota bench holds on at vdd - 0.37 V (0.830 V at tt) and its output at op (0.828 V), where the lock run's out averages 0.660 V. Holding that output at 0.660 V instead moved the integrator's margin from 87.06 to 86.82 degrees (a scratch copy of the ota bench at tt), so the bench keeps its level.
+
+Mismatch bench with the integrator in place
+-------------------------------------------
+
+The locked row lock_error_sigma asks for the detector loaded by the integrator, so the mismatch bench now has keet_ota on op and on and reads the integrator's drift from drive period 3 to drive period 7, each a whole drive period's mean of out. Its first versions gave out levels of 0.16 to 0.80 V in two samples at tt. With Cint alone the operating point had no DC feedback and fell back to ngspice's transient start, which ignores the bench's initial conditions, and the two series capacitors of the bridge moved about 3 pC through the buffer as the drive started, which kicked out by 0.3 V. A transmission gate of kit devices now holds out 0.16 V below op (the lock run's out and op at tt) for the first drive period and then opens, as an integrator reset would. The operating point then converges, and the two samples start within 11 mV of each other. Without mismatch the detector's zero at tt is -0.624 percent, against -0.214 percent with op and on held by sources (signoff sim of bench mismatch at commit d1032a7 and of the bench of commit f2ad7d7).
