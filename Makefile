@@ -86,10 +86,12 @@ CROSSINGS_LOGS := $(foreach bench,$(CROSSINGS_BENCHES),$(foreach corner,$(CROSSI
 CROSSINGS_AT_bias := --at ramp=1u,1m
 
 # Tabulate every logged run, including logs made by make build/crossings/BENCH/CORNER.log
-# at the configuration's other corners, and name the commit that they simulated
-CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes)
+# at the configuration's other corners
 crossings: $(CROSSINGS_LOGS)
-	$(PYTHON) tools/crossings_table.py $(CROSSINGS_CONFIG) $(sort $(CROSSINGS_LOGS) $(wildcard $(BUILD)/crossings/*/*.log)) --commit "$(CROSSINGS_COMMIT)" --out doc/crossings.rst
+	$(PYTHON) tools/crossings_table.py $(CROSSINGS_CONFIG) $(sort $(CROSSINGS_LOGS) $(wildcard $(BUILD)/crossings/*/*.log)) --out doc/crossings.rst
+
+# Log the commit that each run simulated
+CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes)
 
 # Log a failed run too, so that the table lists it
 $(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_cb.gds
@@ -101,6 +103,7 @@ $(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_cb.gds
 	  --out $(BUILD)/crossings/$$bench/$$corner > $@.part 2>&1; \
 	echo "exit = $$?" >> $@.part; \
 	echo "elapsed_s = $$(( $$(date +%s) - started ))" >> $@.part; \
+	echo "commit = $(CROSSINGS_COMMIT)" >> $@.part; \
 	grep -E "^$$bench " $@.part || true; \
 	mv $@.part $@
 

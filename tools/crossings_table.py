@@ -15,10 +15,13 @@ FIGURE = re.compile(r"^(\w+)=(\S+)$")
 
 def read_run(path, benches):
     """Figure lines, signoff's row verdicts and the run time of one log of signoff sim."""
-    results, verdicts, elapsed = [], [], None
+    results, verdicts, elapsed, commit = [], [], None, None
     for line in path.read_text(errors="replace").splitlines():
         if line.startswith("elapsed_s = "):
             elapsed = float(line.split("=", 1)[1])
+            continue
+        if line.startswith("commit = "):
+            commit = line.split("=", 1)[1].strip()
             continue
         verdict = VERDICT.match(line)
         if verdict:
@@ -34,7 +37,7 @@ def read_run(path, benches):
             results.append((match["bench"], match["where"].strip(), figures, None))
         else:
             results.append((match["bench"], match["where"].strip(), {}, match["text"].strip()))
-    return results, verdicts, elapsed
+    return results, verdicts, elapsed, commit
 
 
 def list_table(header, rows, widths):
@@ -56,7 +59,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("config", help="configuration of the crossings")
     parser.add_argument("logs", nargs="+", help="logs of signoff sim, one a bench and crossing")
-    parser.add_argument("--commit", required=True, help="commit of the design that the runs simulated")
     parser.add_argument("--out", default=str(ROOT / "doc" / "crossings.rst"))
     arguments = parser.parse_args(argv)
 
@@ -68,10 +70,14 @@ def main(argv=None):
     corners = [corner for corner in config["corner"] if corner["name"] in ran]
 
     # read every run
-    verdicts, others, failed, times = [], [], [], {}
+    verdicts, others, failed, times, commits = [], [], [], {}, set()
     for name in arguments.logs:
         path = Path(name)
-        results, rows, elapsed = read_run(path, benches)
+        results, rows, elapsed, commit = read_run(path, benches)
+        if commit is None:
+            failed.append([path.parent.name, path.stem, f"no commit line; see {path}"])
+        else:
+            commits.add(commit)
         bench, corner = path.parent.name, path.stem
         print(f"crossings_table: {bench} {corner}: {len(results)} result lines, {len(rows)} row verdicts")
         if not rows:
@@ -105,7 +111,7 @@ def main(argv=None):
         "Slow MOS runs against bcs rhigh and cap_cmim, and fast MOS against wcs, each at -35 C and 125 C and at its own supply. "
         "These are the cases where the VCO must reach its highest and lowest frequency (4 f0 near 1.78 MHz and 0.60 MHz).",
         "",
-        f"The runs below simulated the design of commit {arguments.commit}. "
+        f"The runs below simulated the design of commit {', '.join(sorted(commits)) or 'unknown'}. "
         "Each block bench runs once at every crossing, outside CI, through signoff sim of "
         f"{arguments.config}, which adds the crossings to the corners of signoff/keet.toml. "
         "Every verdict is the one that signoff sim printed for the row at that crossing, with its worst figure and limit. "
