@@ -111,7 +111,7 @@ def main(argv=None):
         "Slow MOS runs against bcs rhigh and cap_cmim, and fast MOS against wcs, each at -35 C and 125 C and at its own supply. "
         "These are the cases where the VCO must reach its highest and lowest frequency (4 f0 near 1.78 MHz and 0.60 MHz).",
         "",
-        f"The runs below simulated the design of commit {', '.join(sorted(commits)) or 'unknown'}. "
+        f"The runs below simulated the design of {'commit' if len(commits) == 1 else 'commits'} {', '.join(sorted(commits)) or 'unknown'}. "
         "Each block bench runs once at every crossing, outside CI, through signoff sim of "
         f"{arguments.config}, which adds the crossings to the corners of signoff/keet.toml. "
         "Every verdict is the one that signoff sim printed for the row at that crossing, with its worst figure and limit. "
