@@ -135,12 +135,12 @@ Over 150 to 400 us at tt the mean frequency at xtrtol 7 was 948.33 kHz. The clea
 Drive-period jitter of the loop deck
 ------------------------------------
 
-At reltol 1e-3 the loop deck's drive-period frequency jumps from one period to the next with a sigma of 0.34 percent (xtrtol 7, 150 to 400 us at tt), so it never stays within the 0.1 percent of the settling row. The ripple deck's clean case at reltol 1e-4 converges smoothly: a sigma of 0.038 percent (trapezoidal) and 0.033 percent (gear) over 60 to 100 us, and within 0.1 percent of its final value from about 55 us. The jumps are numerical. One percent of frequency error moves the integrator by Kd x 0.01 x T / Cint = 1.08 uA x 0.01 x 4.2 us / 10 pF = 4.5 mV in a drive period, so 0.34 percent is about 1.5 mV of charge error on out each period, which reltol 1e-3 allows on a node that swings about 130 mV within the period. The mean over a 976.6 us gate averages it (0.05 percent, above). The settling row cannot be judged on this deck, and the bench's settle_us now reads the end of the record, a lower bound, when the last drive period is still outside the tolerance, and says so in its log. A settling run at reltol 1e-4 without the co-simulation would cost about 8 s of CPU per simulated microsecond, about 27 minutes for 200 us at each corner, and is not built yet.
+At reltol 1e-3 the loop deck's drive-period frequency jumps from one period to the next with a sigma of 0.34 percent (xtrtol 7, 150 to 400 us at tt), so it never stays within the 0.1 percent of the settling row. The ripple deck's clean case at reltol 1e-4 converges smoothly: a sigma of 0.038 percent (trapezoidal) and 0.033 percent (gear) over 60 to 100 us, and within 0.1 percent of its final value from about 55 us. The jumps are numerical. One percent of frequency error moves the integrator by Kd x 0.01 x T / Cint = 1.08 uA x 0.01 x 4.2 us / 10 pF = 4.5 mV in a drive period, so 0.34 percent is about 1.5 mV of charge error on out each period, which reltol 1e-3 allows on a node that swings about 130 mV within the period. The mean over a 976.6 us gate averages it (0.05 percent, above). The settling row cannot be judged on this deck, and the bench's settle_us now reads the end of the record, a lower bound, when the last drive period is still outside the tolerance, and says so in its log. The lock bench now gives the settling row: the whole IP without the controller, from the supply ramp at reltol 1e-4, which cost 3.4 s of CPU per simulated microsecond at tt and 5.0 s at ff (signoff sim at commit d1032a7, 15.4 and 18.1 minutes).
 
 Supply deck not run by signoff
 ------------------------------
 
-signoff does not run bench supply, because its deck never uses {vdd}. The supply_sensitivity row asks for the locked frequency at 1.08, 1.20 and 1.32 V at every corner, so the deck sets its own supplies. Only the locked row's reason could say so, and the project cannot change it, so the row is pending with a 'tool:' reason and `signoff sim signoff/keet.toml supply --corner NAME` stands in.
+signoff does not run bench supply, because its deck never uses {vdd}. The supply_sensitivity row asks for the locked frequency at 1.08, 1.20 and 1.32 V at every corner, so the deck sets its own supplies. Only the locked row's reason could say so, and the project cannot change it, so the row was pending with a 'tool:' reason and `signoff sim signoff/keet.toml supply --corner NAME` stood in. The locked row now carries the reason, and signoff runs the supply bench at every corner.
 
 Benches that ran for the first time
 -----------------------------------
@@ -228,3 +228,34 @@ Mismatch bench with the integrator in place
 -------------------------------------------
 
 The locked row lock_error_sigma asks for the detector loaded by the integrator, so the mismatch bench now has keet_ota on op and on and reads the integrator's drift from drive period 3 to drive period 7, each a whole drive period's mean of out. Its first versions gave out levels of 0.16 to 0.80 V in two samples at tt. With Cint alone the operating point had no DC feedback and fell back to ngspice's transient start, which ignores the bench's initial conditions, and the two series capacitors of the bridge moved about 3 pC through the buffer as the drive started, which kicked out by 0.3 V. A transmission gate of kit devices now holds out 0.16 V below op (the lock run's out and op at tt) for the first drive period and then opens, as an integrator reset would. The operating point then converges, and the two samples start within 11 mV of each other. Without mismatch the detector's zero at tt is -0.624 percent, against -0.214 percent with op and on held by sources (signoff sim of bench mismatch at commit d1032a7 and of the bench of commit f2ad7d7).
+
+Typical lock error on the lock bench
+------------------------------------
+
+The lock bench locks at -0.519 percent at tt_1v20_27C (signoff sim of bench lock at commit d1032a7, settled from 119.3 us, 33 drive periods in the window, spread 0.020 percent), where the loop deck had read -0.483 percent over its fast gate. lock_error_typical now reads the lock bench, so it misses its 0.5 percent by 0.019 percent. The term is the integrator's offset through the buffer's output resistance (doc/analysis.rst, 'Where the lock error comes from'), which the cascoded class-A sources and the OTA's sink are to remove.
+
+Settling at the slow corner
+---------------------------
+
+From the supply ramp at ss_1v08_m35C the VCO first runs 53 percent fast, and the loop then rings with a period of about six drive periods, at +0.80 percent at 114 us, -0.50 percent at 134 us and +0.19 percent at 154 us, so the drive-period average stays within 0.1 percent only from 167.7 us (signoff sim of bench lock at commit d1032a7). The row allows 150 us. That record ended 26 drive periods after 150 us and left 23 drive periods after settling, fewer than the 24 of three ringing cycles, so the post step gave no lock error. The record now runs to 26 drive periods past 200 us. The ringing is the loop's gain per drive period of 0.57 at ss with the two-step hold and the filter ahead of it, which a z-domain model is to set lower (pending row hold_filter_damping).
+
+Ripple shift over whole ringing cycles
+--------------------------------------
+
+With windows of 25 drive periods, clean and with ripple in one run (signoff sim of bench ripple at commit d1032a7, tt_1v20_27C, windows recomputed from the run's ck waveform because that deck's echo of them failed), the clean window has a spread of 0.004 percent and the rippled one 0.30 percent. Under ripple the drive-period frequency wanders by up to 0.7 percent in the loop's own ringing mode, and the mean shifts by -0.18 percent, against the row's 0.1 percent. The wander is kept going by the divider's supply-dependent edges (pending row ripple_path).
+
+Lock-error sigma with the integrator in place
+---------------------------------------------
+
+With keet_ota loading the detector, the lock-error sigma over 30 samples at tt is 0.352 percent (signoff sim of bench mismatch at commit 985940f), against 0.205 percent when op and on were held by sources. The earlier pass left the OTA's random offset out. A 4u/1u input pair gives an offset sigma of about 2.6 mV (an estimate), and the buffer's differential output resistance of about 0.5 MOhm turns each millivolt into about 0.18 percent of lock error at tt. The samples' detector gain now spreads by 1.0 percent (sigma) where the held bench had read 4.6 percent. The cascoded class-A sources are to raise the output resistance to 10 MOhm and cut this term about twentyfold.
+
+Mean of the kit's rhigh mismatch
+--------------------------------
+
+The kit's rhigh mismatch library draws its sheet-resistance factor as gauss(1, 1, 1), a normal of mean 1 in place of a mean of 0, so every resistor sits one sigma of its own mismatch high. Over 30 seeds this shifts the mean of the bridge's .ac by about -0.28 percent and leaves its spread unchanged. The project cannot change the kit, and lock_error_sigma is a sigma about the mean, so the row is not affected.
+
+CI run time
+-----------
+
+The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks.
+
