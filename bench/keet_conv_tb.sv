@@ -130,8 +130,8 @@ module keet_conv_tb;
     else if (count !== '0 || done !== 1'b0) fail($sformatf("outputs not cleared %s", moment));
   endtask
 
-  // wait for done on the host side, bounded in rtc periods
-  task automatic wait_done(input logic level, input int limit, output bit ok);
+  // wait for done on the host side, or for the gate, bounded in rtc periods
+  task automatic wait_for(input bit gate, input logic level, input int limit, output bit ok);
     int first = rtc_rises;
     ok = 1'b1;
     do begin
@@ -140,19 +140,7 @@ module keet_conv_tb;
         ok = 1'b0;
         return;
       end
-    end while (done_host !== level);
-  endtask
-
-  task automatic wait_gate(input int limit, output bit ok);
-    int first = rtc_rises;
-    ok = 1'b1;
-    do begin
-      @(posedge host);
-      if (rtc_rises - first > limit) begin
-        ok = 1'b0;
-        return;
-      end
-    end while (dut.gate !== 1'b1);
+    end while ((gate ? dut.gate : done_host) !== level);
   endtask
 
   task automatic wait_rtc(input int periods);
@@ -181,13 +169,13 @@ module keet_conv_tb;
     // Change fine only once the gate is open, because a change before start is
     // accepted is allowed to select the other gate.
     if (flip_after >= 0) begin
-      wait_gate(4, ok);
+      wait_for(1'b1, 1'b1, 4, ok);
       if (!ok) fail("gate did not open");
       wait_rtc(flip_after);
       fine <= ~fine_value;
     end
 
-    wait_done(1'b1, periods + 8, ok);
+    wait_for(1'b0, 1'b1, periods + 8, ok);
     result = count;
     if (!ok) fail("done did not rise");
 
@@ -202,7 +190,7 @@ module keet_conv_tb;
 
     @(posedge host);
     start <= 1'b0;
-    wait_done(1'b0, 2, ok);
+    wait_for(1'b0, 1'b0, 2, ok);
     if (!ok) fail("done did not fall after start fell");
 
     // check the gate and the count
@@ -235,7 +223,7 @@ module keet_conv_tb;
     @(posedge host);
     fine  <= fine_value;
     start <= 1'b1;
-    wait_gate(4, ok);
+    wait_for(1'b1, 1'b1, 4, ok);
     if (!ok) fail("gate did not open");
     wait_rtc(10);
 

@@ -10,11 +10,12 @@ KEET lock error from mismatch
 .param step=0
 .param ck_period={1 / (4 * f0_design * (1 + step))}
 
-vdd vdd 0 {vdd}
+* supply ramp, so the operating point is at 0 V and no latch starts metastable
+vdd vdd 0 PWL 0 0 1u {vdd}
 xbias vdd 0 nbias pbias nres keet_bias
 
-* VCO clock from a source through its output resistance
-vck ck_src 0 PULSE 0 {vdd} 0 1n 1n {ck_period / 2 - 1n} {ck_period}
+* VCO clock from a source through its output resistance, once the supply is up
+vck ck_src 0 PULSE 0 {vdd} 1u 1n 1n {ck_period / 2 - 1n} {ck_period}
 rck ck_src ck 1k
 cck ck 0 20f
 
@@ -33,13 +34,13 @@ rleakhold xota.xcore.hold 0 1e12
 rleakvctrl vctrl 0 1e12
 
 * reset the integrator to the loop's control level for the first drive period
-* Cint alone gives the operating point no DC feedback, and the series capacitors move
-* about 3 pC through the buffer as the drive starts. A transmission gate from out to
-* 0.16 V below op (out and op of the lock run at tt) takes both, and opens after one
-* drive period, well ahead of the first window.
+* Cint alone gives the integrator no DC feedback, and the series capacitors move about
+* 3 pC through the buffer as the drive starts. A transmission gate from out to 0.16 V
+* below op (out and op of the lock run at tt) takes both, and opens one drive period
+* after the clock starts, well ahead of the first window.
 vreset_level reset_level op -0.16
-vreset reset 0 PWL 0 {vdd} {4 * ck_period} {vdd} {4 * ck_period + 10n} 0
-vreset_bar reset_bar 0 PWL 0 0 {4 * ck_period} 0 {4 * ck_period + 10n} {vdd}
+vreset reset 0 PWL 0 0 1u {vdd} {1u + 4 * ck_period} {vdd} {1u + 4 * ck_period + 10n} 0
+vreset_bar reset_bar 0 PWL 0 0 {1u + 4 * ck_period} 0 {1u + 4 * ck_period + 10n} {vdd}
 xreset_n xota.out reset reset_level 0 sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xreset_p xota.out reset_bar reset_level vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
