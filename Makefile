@@ -90,8 +90,8 @@ CROSSINGS_AT_bias := --at ramp=1u,1m
 crossings: $(CROSSINGS_LOGS)
 	$(PYTHON) tools/crossings_table.py $(CROSSINGS_CONFIG) $(sort $(CROSSINGS_LOGS) $(wildcard $(BUILD)/crossings/*/*.log)) --out doc/crossings.rst
 
-# Log the commit that each run simulated
-CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no), with uncommitted changes)
+# Log the commit that each run simulated, whose own doc/crossings.rst may differ
+CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no -- . ':!doc/crossings.rst'), with uncommitted changes)
 
 # Log a failed run too, so that the table lists it
 $(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_cb.gds
