@@ -6,7 +6,7 @@ This page collects the analysis behind the README's results: where the lock erro
 Where the lock error comes from
 -------------------------------
 
-The lock bench (the whole IP without the controller, from a 10 us supply ramp at reltol 1e-4) locks at -0.519 percent at tt_1v20_27C and -1.548 percent at ff_1v32_125C against four times the bridge's .ac zero-phase frequency (signoff sim of bench lock at commit d1032a7). The loop deck, at reltol 1e-3 with the controller co-simulated, read -0.483 and -1.930 percent over its fast gate, so the two decks differ by 0.04 percent at tt and 0.38 percent at ff. The loop deck's figure carries a numerical spread of a few tenths of a percent at ff (doc/failures.rst, 'Lock error grows with the drive frequency').
+The lock bench (the whole IP without the controller, from a 10 us supply ramp at reltol 1e-4) locks at -0.519 percent at tt_1v20_27C, -0.183 percent at ss_1v08_m35C and -1.547 percent at ff_1v32_125C against four times the bridge's .ac zero-phase frequency (the CI rehearsal of commit abe57b0). The loop deck, at reltol 1e-3 with the controller co-simulated, read -0.483, -0.137 and -1.930 percent over its fast gate, so the two decks differ by 0.04 percent at tt and ss and 0.38 percent at ff. The loop deck's figure carries a numerical spread of a few tenths of a percent at ff (doc/failures.rst, 'Lock error grows with the drive frequency').
 
 The detector alone, with ck from a source with 1 ns edges and op and on held at 0.82 V by sources (signoff sim of the mismatch bench of commit f2ad7d7 without mismatch, f0_design at each corner's f0), crosses zero at -0.214 percent at tt and -0.835 percent at ff. With keet_ota in place of the sources and its output reset to 0.16 V below op for the first drive period (signoff sim of bench mismatch at commit d1032a7 without mismatch), the zero at tt moves to -0.624 percent, within 0.11 percent of the lock bench. The 0.41 percent between the held and the loaded detector is the integrator's offset term: the OTA's systematic offset of 2.2 mV (ota bench operating point) over the buffer's differential output resistance of about 0.5 MOhm is 4.4 nA, and with a detector gain of 1.065 uA per unit of fractional frequency error that is -0.41 percent. The centre segment's drive-to-chopper skew of 7.3 ns at ff adds the term that grows with f0 (doc/failures.rst, 'Equal retiming rank for the eight phases (first attempt on lock_skew)'). Both are design changes that follow (pending rows integrator_detector_zero and lock_skew).
 
@@ -23,6 +23,6 @@ Buffer input resistance. A lone slice with an ideal drain gives about 300 ohm by
 
 Bias current. The beta multiplier's reference is 1.43 uA at tt, 0.82 uA at ss and 3.10 uA at ff (bench bias). The project row bias_current holds it at 0.4 uA or more, which a reference stuck in its zero-current state, at leakage level, cannot meet.
 
-Lock-error sigma. The bridge alone gives 0.107 percent of f0 sigma by hand and over 30 seeds of .ac of the units schematic (0.109 percent on the view that the loop benches simulate). The detector with the integrator in place adds the OTA's random offset through the buffer's output resistance, about 0.18 percent a millivolt at tt.
+Lock-error sigma. The bridge alone gives 0.107 percent of f0 sigma by hand and over 30 seeds of .ac of the units schematic (0.109 percent on the view that the loop benches simulate). The detector with the integrator in place adds the OTA's random offset through the buffer's output resistance, about 0.18 percent a millivolt at tt. With an offset sigma of about 2.6 mV (an estimate for the 4u/1u input pair) that is about 0.47 percent, and the root sum with the bridge about 0.48 percent, against 0.355 percent over 30 samples (signoff sim of bench mismatch at commit 60b5c97). The measured sigma implies an offset sigma of about 1.8 mV, so the hand estimate, which took Avt as 3.9 mV um for the input pair alone, is high. The samples' detector gain spreads by 0.38 percent, as R and C alone give.
 
 What has no hand check yet: the VCO range margins, the buffer's phase margins and the bias start-up times (pending row hand_checks).

@@ -146,27 +146,27 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
      - Lock error at ff_1v32_125C is -1.93 percent. The centre segment's drive edges arrive 7.3 ns after its chopper edges, because p0 and p180 carry the seven-finger drive inverter and a strobe NAND while p90 and p270 carry one chopper inverter. The OTA's systematic offset (2.2 mV) drives current into the buffer's differential output resistance of 0.16 to 0.5 MOhm.
      - breaks lock_error_corners
      - Planned: equal loads on all eight phase lines, cascoded class-A sources in keet_cb for at least 10 MOhm with a fixed common-mode reference, and the OTA sink sized for zero systematic offset.
-     - lock_error_corners (bench lock); a skew bench and the held and integrator-loaded detector zeros (planned)
+     - lock_error_corners (bench lock, -1.547 percent at ff in the CI rehearsal of commit abe57b0, pending); a skew bench and the held and integrator-loaded detector zeros (planned)
    * - D2
      - The mismatch bench held op and on with sources, so the OTA's random offset never entered lock_error_sigma. With a 4u/1u input pair the offset sigma is about 2.6 mV (estimate), about 0.48 percent of lock-error sigma.
      - false pass of a binding row
      - The mismatch bench loads the detector with keet_ota, whose out is reset to the loop's control level for the first drive period. The cascode of D1 is to cut the term (planned).
-     - lock_error_sigma (bench mismatch, 30 samples)
+     - lock_error_sigma (bench mismatch, 30 samples): 0.352 percent in the CI rehearsal of commit abe57b0, pending
    * - D3
      - supply_sensitivity was not run, because the locked row gave no reason for a bench that sets its own supply. The supply deck also started every supply from vctrl = 0.6 V and averaged over 40 to 60 us, before the loop had settled and over less than one ringing cycle.
      - the main figure unmeasured
      - The locked row carries the reason. The deck holds 1.08, 1.20 and 1.32 V in turn in one run, so each level starts from the lock of the one before, and averages over 24 whole drive periods (three ringing cycles) with the spread printed beside each.
-     - supply_sensitivity at every corner in CI (bench supply)
+     - supply_sensitivity at every corner in CI (bench supply): 0.079, 0.065 and 0.197 percent at tt, ss and ff in the CI rehearsal of commit abe57b0, met
    * - D4
      - Ripple shift is 1.07 percent at tt. The 8 um divider's edges take 55 to 94 ns, and 25 mV of ripple moves each by 2 to 4 ns, which keeps the loop's ringing mode going. The 20 us window read a phase of that wander.
      - breaks ripple_shift
      - Windows of 24 drive periods, clean and with ripple, in one run (built). Faster phase edges or a filtered divider supply with the skew fix of D1 (planned).
-     - ripple_shift at every corner in CI (bench ripple)
+     - ripple_shift at every corner in CI (bench ripple): 0.208, 0.095 and 0.117 percent in the CI rehearsal of commit abe57b0, pending
    * - D5
      - Settling could not be judged on the co-simulated deck, whose drive-period frequency carries 0.34 percent of numerical jitter at reltol 1e-3. The gain per drive period of 0.59 also leaves the sampled loop ringing for about eight drive periods.
      - settling unmeasured
      - The lock bench runs the whole IP without the controller from a 10 us supply ramp at reltol 1e-4, and the lock-error rows and settling read it. The gain per drive period from a z-domain model of the sampled loop (planned).
-     - settling, lock_error_typical and lock_error_corners (bench lock), with the in-window spread printed
+     - settling, lock_error_typical and lock_error_corners (bench lock), with the in-window spread printed: settling 119.3, 167.7 and 77.5 us at tt, ss and ff in the CI rehearsal of commit abe57b0, pending at ss
    * - D6
      - The lock-error rows are judged with the bridge as a lumped view (+1.03 percent centre) while the drawn bridge sits at +0.38 percent extracted.
      - the extracted-core condition unmet
@@ -176,7 +176,7 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
      - The bias start-up figure clamps a negative time to zero, so a reference that never starts prints 0 us, a pass.
      - a check that cannot fail
      - The bias bench prints the reference current at the end of its run, and the project row bias_current holds it at 0.4 uA or more.
-     - bias_current (bench bias, both ramps, every corner)
+     - bias_current (bench bias, both ramps, every corner): 1.43, 0.82 and 3.10 uA in the CI rehearsal of commit abe57b0, met
    * - D8
      - The buffer's common-mode sense joins op and on in one pair, so it follows the higher node once they split, and nothing restores the lower one.
      - start-up hazard
@@ -191,4 +191,4 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
      - The measurement tests passed with the ripple shift doubled and its runs swapped, and with settle_us doubled.
      - tests that cannot catch a factor of 2
      - Known-answer tests of the lock, supply and ripple post steps on synthetic runs, with unequal levels in both orders and tolerances that fail a doubled shift, swapped runs or a doubled settling time.
-     - pytest (tests/test_measure.py)
+     - pytest (tests/test_measure.py, 39 cases); each of a doubled shift, swapped runs and a doubled settle_us planted in a scratch copy of measure/post.py failed two or three of them

@@ -227,7 +227,7 @@ The operating points now agree with the lock run's locked state at tt (the lock 
 Mismatch bench with the integrator in place
 -------------------------------------------
 
-The locked row lock_error_sigma asks for the detector loaded by the integrator, so the mismatch bench now has keet_ota on op and on and reads the integrator's drift from drive period 3 to drive period 7, each a whole drive period's mean of out. Its first versions gave out levels of 0.16 to 0.80 V in two samples at tt. With Cint alone the operating point had no DC feedback and fell back to ngspice's transient start, which ignores the bench's initial conditions, and the two series capacitors of the bridge moved about 3 pC through the buffer as the drive started, which kicked out by 0.3 V. A transmission gate of kit devices now holds out 0.16 V below op (the lock run's out and op at tt) for the first drive period and then opens, as an integrator reset would. The operating point then converges, and the two samples start within 11 mV of each other. Without mismatch the detector's zero at tt is -0.624 percent, against -0.214 percent with op and on held by sources (signoff sim of bench mismatch at commit d1032a7 and of the bench of commit f2ad7d7).
+The locked row lock_error_sigma asks for the detector loaded by the integrator, so the mismatch bench now has keet_ota on op and on and reads the integrator's drift from drive period 3 to drive period 7, each a whole drive period's mean of out. Its first versions gave out levels of 0.16 to 0.80 V in two samples at tt. With Cint alone the operating point had no DC feedback and fell back to ngspice's transient start, which ignores the bench's initial conditions, and the two series capacitors of the bridge moved about 3 pC through the buffer as the drive started, which kicked out by 0.3 V. A transmission gate of kit devices now holds out 0.16 V below op (the lock run's out and op at tt) for the first drive period and then opens, as an integrator reset would, and the two samples start within 11 mV of each other. In the CI rehearsal of commit abe57b0, 13 of the 30 samples still reached their operating point only through the transient fallback, with the supply at its full value and the reset gate closing a loop from out to op. The bench now ramps its supply from 0 V in 1 us and starts the clock after it, so the operating point is the trivial one at 0 V. On sample 1, which had fallen back, the ramp moved the lock error from -1.164 to -1.169 percent (the sample's deck outside signoff). Without mismatch the detector's zero at tt is -0.624 percent, against -0.214 percent with op and on held by sources (signoff sim of bench mismatch at commit d1032a7 and of the bench of commit f2ad7d7).
 
 Typical lock error on the lock bench
 ------------------------------------
@@ -242,12 +242,12 @@ From the supply ramp at ss_1v08_m35C the VCO first runs 53 percent fast, and the
 Ripple shift over whole ringing cycles
 --------------------------------------
 
-With windows of 25 drive periods, clean and with ripple in one run (signoff sim of bench ripple at commit d1032a7, tt_1v20_27C, windows recomputed from the run's ck waveform because that deck's echo of them failed), the clean window has a spread of 0.004 percent and the rippled one 0.30 percent. Under ripple the drive-period frequency wanders by up to 0.7 percent in the loop's own ringing mode, and the mean shifts by -0.18 percent, against the row's 0.1 percent. The wander is kept going by the divider's supply-dependent edges (pending row ripple_path).
+The ripple bench now runs clean and with ripple in one transient, each part ending with a window of 25 drive periods, which is three ringing cycles. In the CI rehearsal of commit abe57b0 it read 0.208, 0.095 and 0.117 percent at tt, ss and ff, with spreads of 0.004 to 0.012 percent in the clean windows and 0.31 to 0.36 percent in the rippled ones. Under ripple the drive-period frequency wanders by up to 0.7 percent in the loop's own ringing mode. A run of the first version of the deck at tt, whose ripple started one drive period earlier and whose windows were one drive period shorter (signoff sim at commit d1032a7, windows recomputed from its ck waveform because its echo of them failed), read -0.182 percent. The ripple's start sets the phase of the wander, and three ringing cycles still leave about 0.2 percent of it in the mean, so the row is missed either way at tt. The wander is kept going by the divider's supply-dependent edges (pending row ripple_path), and the fix is in the circuit.
 
 Lock-error sigma with the integrator in place
 ---------------------------------------------
 
-With keet_ota loading the detector, the lock-error sigma over 30 samples at tt is 0.352 percent (signoff sim of bench mismatch at commit 985940f), against 0.205 percent when op and on were held by sources. The earlier pass left the OTA's random offset out. A 4u/1u input pair gives an offset sigma of about 2.6 mV (an estimate), and the buffer's differential output resistance of about 0.5 MOhm turns each millivolt into about 0.18 percent of lock error at tt. The samples' detector gain now spreads by 1.0 percent (sigma) where the held bench had read 4.6 percent. The cascoded class-A sources are to raise the output resistance to 10 MOhm and cut this term about twentyfold.
+With keet_ota loading the detector, the lock-error sigma over 30 samples at tt is 0.352 percent (signoff sim of bench mismatch at commit 985940f and the CI rehearsal of commit abe57b0), and 0.355 percent once the bench ramps its supply (signoff sim at commit 60b5c97), against 0.205 percent when op and on were held by sources. The earlier pass left the OTA's random offset out. A 4u/1u input pair gives an offset sigma of about 2.6 mV (an estimate), and the buffer's differential output resistance of about 0.5 MOhm turns each millivolt into about 0.18 percent of lock error at tt. The samples' detector gain spread by 1.0 percent (sigma) while 13 of them started from the transient fallback, and spreads by 0.38 percent with the supply ramp, where the held bench had read 4.6 percent. That fits R and C alone, so the 1.0 percent came from the samples started off their operating point. Why the held bench read 4.6 percent was not traced. The cascoded class-A sources are to raise the output resistance to 10 MOhm and cut this term about twentyfold.
 
 Mean of the kit's rhigh mismatch
 --------------------------------
@@ -257,5 +257,10 @@ The kit's rhigh mismatch library draws its sheet-resistance factor as gauss(1, 1
 CI run time
 -----------
 
-The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks.
+The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks. The CI rehearsal of commit abe57b0, with the lock bench, the windowed supply and ripple decks and the integrator in the mismatch bench, took 71.2 minutes and 457 minutes of CPU on 8 cores: 56.9 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (44.5 minutes), and 13.9 minutes for the planted faults. The loop deck at ff took 31.9 minutes there, against 57.5 minutes in the rehearsal of commit d237711, with the same figures to the last digit. The controller's RTL changed between the two and the other runs on the cores differed, and which of these saved the time was not traced. Under 30 minutes the work must come from fewer and shorter transients, which the loop damping and a faster divider (pending rows hold_filter_damping and ripple_path) would allow.
 
+
+Buffer bench at the fast and cold crossing
+------------------------------------------
+
+At ff_wcs_1v32_m35C (fast MOS, wcs passives, 1.32 V, -35 C) the cb bench's integrator load sits at its low rail (out at 1 mV), with op and on 72 mV apart, where every other crossing and corner holds them within 4 mV (make crossings, doc/crossings.rst). The bench parks the clocks and holds the drive static, and in its operating point the bridge feeds 38.5 nA of DC into the three positive buffer inputs (11.3, 15.9 and 11.3 nA through the sense sources), with positive_mid 7.5 mV above ip1. The 10 MOhm across Cint cannot carry that, so the integrator rails. The phase margins there are still 52.7, 58.3 and 109.6 degrees. Where the DC comes from is not traced yet: cap_cmim has no leakage in the kit's model, and an isolated rhigh segment with its bulk on its port carries only the current of its own voltage drop.
