@@ -47,29 +47,36 @@ def settle_time(edges, final, tolerance=1e-3, origin=0.0):
     return starts[last + 1] - origin, True
 
 
+def window_statistics(edges, start, stop):
+    """Mean frequency over whole drive periods inside [start, stop], the sigma of their
+    drive-period frequencies relative to that mean, and the number of drive periods."""
+    edges = np.asarray(edges, dtype=float)
+    _, frequency = period_average(edges[(edges >= start) & (edges <= stop)])
+    mean = mean_frequency(edges, start, stop)
+    return mean, float(np.std(frequency) / mean), len(frequency)
+
+
 def settled_window(edges, tolerance=1e-3, min_periods=24, origin=0.0):
-    """Settling time, mean frequency and spread of the drive periods once settled.
+    """Settling time, and the window statistics of the drive periods once settled.
 
     The final value is the mean over the last min_periods drive periods. The window runs
     from the settling time to the end of the record and must hold min_periods whole drive
-    periods. Returns the settling time from origin, whether it settled, the window's mean
-    frequency, the sigma of its drive-period frequencies relative to that mean, and the
-    number of drive periods in it."""
+    periods. Returns the settling time from origin, the window's mean frequency, its
+    relative sigma and its number of drive periods."""
     edges = np.asarray(edges, dtype=float)
     if len(edges) < min_periods * DRIVE_DIVISION + 1:
         raise MeasurementError(
             f"{len(edges)} edges, too few for a final value over {min_periods} drive periods")
     final = mean_frequency(edges, edges[-1 - min_periods * DRIVE_DIVISION], edges[-1])
     settle, settled = settle_time(edges, final, tolerance, origin)
-    begin = settle + origin
-    starts, frequency = period_average(edges[edges >= begin]) if settled else (None, None)
-    periods = 0 if starts is None else len(starts)
+    if not settled:
+        raise MeasurementError("not settled by the end of the record, which leaves no drive periods")
+    mean, spread, periods = window_statistics(edges, settle + origin, edges[-1])
     if periods < min_periods:
         raise MeasurementError(
             f"settled at {settle * 1e6:.3f} us, which leaves {periods} drive periods,"
             f" fewer than {min_periods}")
-    mean = mean_frequency(edges, begin, edges[-1])
-    return settle, settled, mean, float(np.std(frequency) / mean), periods
+    return settle, mean, spread, periods
 
 
 def shift_pct(frequency, reference):

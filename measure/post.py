@@ -6,8 +6,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from . import figures
 from .reference import run_reference
 from .waveform import MeasurementError, read_columns, read_trace, rising_edges, falling_edges
@@ -88,7 +86,7 @@ def lock(folder):
     time, clock = read_trace(folder / "ck.txt")
     edges = rising_edges(time, clock)
     print(f"f0_khz = {f0_khz:.4f}")
-    settle, _, locked, spread, periods = figures.settled_window(
+    settle, locked, spread, periods = figures.settled_window(
         edges, tolerance=SETTLE_TOLERANCE, min_periods=WINDOW_PERIODS)
     print(f"settle_us = {settle * 1e6:.3f}")
     print(f"window_periods = {periods}")
@@ -122,15 +120,11 @@ def plateau_frequencies(folder, names):
     frequency = {}
     for name in names:
         start, stop = log[f"window_{name}_start_us"] * 1e-6, log[f"window_{name}_stop_us"] * 1e-6
-        inside = edges[(edges >= start) & (edges <= stop)]
-        _, period_frequency = figures.period_average(inside)
-        if len(period_frequency) < WINDOW_PERIODS:
-            raise MeasurementError(
-                f"window {name} holds {len(period_frequency)} drive periods, fewer than {WINDOW_PERIODS}")
-        frequency[name] = figures.mean_frequency(edges, start, stop)
-        spread = 100 * np.std(period_frequency) / frequency[name]
+        frequency[name], spread, periods = figures.window_statistics(edges, start, stop)
+        if periods < WINDOW_PERIODS:
+            raise MeasurementError(f"window {name} holds {periods} drive periods, fewer than {WINDOW_PERIODS}")
         print(f"f_{name}_khz = {frequency[name] / 1e3:.4f}")
-        print(f"spread_{name}_pct = {spread:.4f}")
+        print(f"spread_{name}_pct = {100 * spread:.4f}")
     return frequency
 
 
