@@ -21,7 +21,7 @@ Gain per drive period. 0.8 Kd K_vco / (Cint f0 4 f0) gives 0.59 at tt, against 0
 
 Buffer input resistance. A lone slice with an ideal drain gives about 300 ohm by hand and 311 ohm simulated. The cb bench now reads 310.8 ohm at tt, with its integrator load kept in its linear range. It had read 244 ohm while that integrator sat at a rail (doc/failures.rst, 'Current buffer bench with its integrator at a rail').
 
-Bias current. The beta multiplier's reference is 1.43 uA at tt, 0.82 uA at ss and 3.10 uA at ff (bench bias in the CI rehearsal of commit abe57b0). The project row bias_current holds it at 0.4 uA or more, which a reference stuck in its zero-current state, at leakage level, cannot meet. These currents have no hand figure yet: the core runs between weak and strong inversion, where neither textbook formula holds (pending row hand_checks).
+Bias current. The beta multiplier's reference is 1.43 uA at tt, 0.82 uA at ss and 3.10 uA at ff (bench bias in the CI rehearsal of commit abe57b0). The project row bias_current holds it at 0.4 uA or more, which a reference stuck in its zero-current state, at leakage level, cannot meet. They are not explained yet. A first estimate for the 1:8 core on 117 kOhm of rhigh at tt gives about 0.6 uA in weak inversion (n VT ln 8 / R) and about 0.2 uA in strong inversion, both short of the simulated 1.43 uA (pending row hand_checks).
 
 Lock-error sigma. The bridge alone gives 0.107 percent of f0 sigma by hand and over 30 seeds of .ac of the units schematic (0.109 percent on the view that the loop benches simulate). The detector with the integrator in place adds the OTA's random offset through the buffer's output resistance, about 0.18 percent a millivolt at tt. With an offset sigma of about 2.6 mV (an estimate for the 4u/1u input pair) that is about 0.47 percent, and the root sum with the bridge about 0.48 percent, against 0.355 percent over 30 samples (signoff sim of bench mismatch at commit 60b5c97). The measured sigma implies an offset sigma of about 1.8 mV, so the hand estimate, which took Avt as 3.9 mV um for the input pair alone, is high. The samples' detector gain spreads by 0.38 percent, as R and C alone give.
 
