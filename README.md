@@ -93,7 +93,7 @@ Every figure below is from the CI rehearsal of commit abe57b0 (`bash .ci/run` on
 | bridge_centre_extracted (keet_bridge) | bridge | -2 to 2 % | +0.38 % |  |  | met | extracted |
 | cb_input_resistance (keet_cb) | cb_drawn | at most 0.2 % of its segment | 0.095 % | 0.108 % | 0.082 % | met | extracted |
 
-The block benches also ran once at six crossings of MOS and passive corners, outside CI (make crossings on commit 157f101, doc/crossings.rst), and all 48 row verdicts there are met. At ff_wcs_1v32_m35C the cb bench's integrator load sits at its rail, which is listed (doc/failures.rst, 'Buffer bench at the fast and cold crossing'). The flow and logic rows stand at one corner, because their benches run with no SPICE corner (the flow times its own slow and fast Liberty corners). The commits after abe57b0 change the mismatch bench, which now ramps its supply from 0 V so that no sample falls back to ngspice's transient operating point, the controller's testbench (one wait task for done and the gate), the logging of the crossing runs and the documents. With the new mismatch bench, signoff sim of commit 60b5c97 gave a lock-error sigma of 0.355 percent over the same 30 samples, still pending. The testbench gave 0 failures, and 10 with the planted logic fault applied to a copy (make logic).
+The block benches also ran once at six crossings of MOS and passive corners, outside CI (make crossings on commit 157f101, doc/crossings.rst), and all 48 row verdicts there are met. At ff_wcs_1v32_m35C the cb bench's integrator load sits at its rail, which is listed (doc/failures.rst, 'Buffer bench at the fast and cold crossing'). The flow and logic rows stand at one corner, because their benches run with no SPICE corner (the flow times its own slow and fast Liberty corners). The commits after abe57b0 change the mismatch bench, which now ramps its supply from 0 V so that no sample falls back to ngspice's transient operating point, the controller's testbench (one wait task for done and the gate), the logging of the crossing runs and the documents. With the new mismatch bench, signoff sim of commit 60b5c97 gave a lock-error sigma of 0.355 percent over the same 30 samples, still pending. A second CI rehearsal, on a clean clone of commit ee4f3d6 with an empty HOME, passed in 64.8 minutes (408 minutes of CPU), with SIGNOFF OPEN on 18 of 24 spec items, every other figure of the table the same, lock_error_sigma at 0.355 percent and all three faults caught. The commits after ee4f3d6 change only documents and the text of two pending rows. The testbench gave 0 failures, and 10 with the planted logic fault applied to a copy (make logic).
 
 ## Blocks
 
