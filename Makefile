@@ -94,7 +94,7 @@ crossings: $(CROSSINGS_LOGS)
 CROSSINGS_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no -- . ':!doc/crossings.rst'), with uncommitted changes)
 
 # Log a failed run too, so that the table lists it
-$(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_cb.gds
+$(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_bridge.gds $(BUILD)/layout/keet_cb.gds
 	@mkdir -p $(dir $@)
 	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
 	echo "crossings: $$bench at $$corner"; \

@@ -1,4 +1,4 @@
-KEET current buffer loops and input resistance
+KEET current buffer loops, input and output resistance
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -49,15 +49,25 @@ rkeep integrator_out op 10meg
 rleakhold xintegrator.hold vss 1e12
 rleakvctrl vctrl vss 1e12
 
+* second buffer for the output resistance, integrator removed
+* A 0 V source between op and on holds their difference at zero, as the integrator does in
+* the loop, and leaves their level to the common-mode loop. Its AC current gives the
+* differential output resistance, which the integrator's feedback would hide.
+vddcopy vddcopy 0 {vdd}
+xdrivecopy drive_hi drive_lo drive_hi drive_hi drive_hi drive_lo drive_lo drive_lo cdp1 cdp2 cdp3 cdn1 cdn2 cdn3 keet_drive
+xbridgecopy cdp1 cdp2 cdp3 cdn1 cdn2 cdn3 cip1 cip2 cip3 cin1 cin2 cin3 vss keet_bridge
+xcopy vddcopy vss cip1 cip2 cip3 cin1 cin2 cin3 p45 p90 p135 p225 p270 p315 nbias pbias cop con keet_cb
+vdifference cop con dc 0 ac 0
+
 * separate outer and middle slices with the booster loop opened
 * Their drains are held where the common-mode loop holds them in the buffer.
 vbslice bslice 0 0.31
-vdslice dslice 0 0.83
+vdslice dslice 0 0.6
 vcmslice cmslice 0 {vdd}
 xsegmentouter bslice inouter vss rhigh w=2u l=661.4u
 xsegmentmiddle bslice inmiddle vss rhigh w=2u l=472.6u
-xouter vdd vss inouter dslice boostouter gateouter cmslice nbias pbias keet_cb_slice
-xmiddle vdd vss inmiddle dslice boostmiddle gatemiddle cmslice nbias pbias keet_cb_slice
+xouter vdd vss inouter dslice boostouter gateouter cmslice cmslice nbias pbias keet_cb_slice
+xmiddle vdd vss inmiddle dslice boostmiddle gatemiddle cmslice cmslice nbias pbias keet_cb_slice
 vprobeouter gateouter boostouter dc 0 ac 0
 iprobeouter 0 gateouter dc 0 ac 0
 vprobemiddle gatemiddle boostmiddle dc 0 ac 0
@@ -71,8 +81,11 @@ op
 echo "op_v = $&v(op)"
 echo "on_v = $&v(on)"
 echo "integrator_out_v = $&v(integrator_out)"
+let idd = -1e6*i(vddcopy)
+echo "reference_v = $&v(xbuffer.xcommon.reference)"
+echo "idd_ua = $&idd"
 
-save v(ip1) v(ip2) v(cmgate) v(gateouter) v(gatemiddle) i(vsensep1) i(vsensep2) i(vprobecm) i(vprobeouter) i(vprobemiddle)
+save v(ip1) v(ip2) v(cmgate) v(gateouter) v(gatemiddle) i(vsensep1) i(vsensep2) i(vprobecm) i(vprobeouter) i(vprobemiddle) i(vdifference)
 
 * input impedance at 236 kHz, outer slice
 alter iinjectouter acmag=1
@@ -128,5 +141,11 @@ echo "pm_cm_deg = $&pmcm"
 echo "pm_outer_deg = $&pmouter"
 echo "pm_middle_deg = $&pmmiddle"
 echo "pm_deg = $&pm"
+
+* differential output resistance at 10 Hz
+alter vdifference acmag=1
+ac lin 1 10 10
+let rout = -real(1/i(vdifference))/1e6
+echo "rout_mohm = $&rout"
 .endc
 .end

@@ -1,4 +1,4 @@
-KEET drawn current buffer input resistance
+KEET drawn current buffer input and output resistance
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -37,6 +37,13 @@ rkeep integrator_out op 10meg
 rleakhold xintegrator.hold vss 1e12
 rleakvctrl vctrl vss 1e12
 
+* second drawn buffer for the output resistance, integrator removed as in bench/cb.sp
+vddcopy vddcopy 0 {vdd}
+xdrivecopy drive_hi drive_lo drive_hi drive_hi drive_hi drive_lo drive_lo drive_lo cdp1 cdp2 cdp3 cdn1 cdn2 cdn3 keet_drive
+xbridgecopy cdp1 cdp2 cdp3 cdn1 cdn2 cdn3 cip1 cip2 cip3 cin1 cin2 cin3 vss keet_bridge
+xcopy vddcopy vss cip1 cip2 cip3 cin1 cin2 cin3 p45 p90 p135 p225 p270 p315 nbias pbias cop con keet_cb
+vdifference cop con dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -45,8 +52,10 @@ op
 echo "op_v = $&v(op)"
 echo "on_v = $&v(on)"
 echo "integrator_out_v = $&v(integrator_out)"
+let idd = -1e6*i(vddcopy)
+echo "idd_ua = $&idd"
 
-save v(ip1) v(ip2) i(vsensep1) i(vsensep2)
+save v(ip1) v(ip2) i(vsensep1) i(vsensep2) i(vdifference)
 
 * inject into the outer slice
 alter iinjectouter acmag=1
@@ -72,5 +81,12 @@ echo "rin_middle_ohm = $&rinmiddle"
 echo "rin_pct = $&rinpct"
 echo "lag_outer_mrad = $&lagouter"
 echo "lag_middle_mrad = $&lagmiddle"
+
+* differential output resistance at 10 Hz
+alter iinjectmiddle acmag=0
+alter vdifference acmag=1
+ac lin 1 10 10
+let rout = -real(1/i(vdifference))/1e6
+echo "rout_mohm = $&rout"
 .endc
 .end

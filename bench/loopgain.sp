@@ -13,10 +13,15 @@ vdlo drive_lo 0 DC 0 AC -0.5
 vlevel level 0 0.31
 xreference 0 drive_hi drive_lo level keet_bridge_reference
 
-* VCO clock from a source through its output resistance
-vck ck_src 0 PULSE 0 {vdd * (1 - vco_on)} 0 1n 1n {0.5 / fck - 1n} {1 / fck}
-rck ck_src ck 1k
-cck ck 0 20f
+* VCO clock through a copy of the VCO's output stage
+* The source stands in for the last ring node, whose edges take about two stage delays
+* (one ninth of a ck period).
+vck ring_src 0 PULSE 0 {vdd * (1 - vco_on)} 0 {1 / (9 * fck)} {1 / (9 * fck)} {0.5 / fck - 1 / (9 * fck)} {1 / fck}
+xshape_p shaped ring_src vdd vdd sg13_lv_pmos w=0.6u l=1u as=0.18p ad=0.18p ps=1.8u pd=1.8u
+xshape_n shaped ring_src 0 0 sg13_lv_nmos w=0.3u l=1u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xdriver_p ck shaped vdd vdd sg13_lv_pmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xdriver_n ck shaped 0 0 sg13_lv_nmos w=0.5u l=4u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+cck ck 0 15f
 
 * detector with its outputs held where the common-mode loop holds them
 xdiv vdd 0 ck p0 p45 p90 p135 p180 p225 p270 p315 sample transfer keet_div
@@ -38,7 +43,7 @@ xvco_div vdd_vco 0 vco_ck q0 q45 q90 q135 q180 q225 q270 q315 qsample qtransfer 
 cvco_ck vco_ck 0 25f
 
 * Cint at the corner in pF (area in um2), as a voltage for the control block
-vcint cint 0 {81.65 * 81.65 * cap_carea * 1e12}
+vcint cint 0 {115.47 * 115.47 * cap_carea * 1e12}
 
 .control
 set num_threads=1

@@ -45,7 +45,7 @@ xreset_n xota.out reset reset_level 0 sg13_lv_nmos w=1u l=0.5u as=0.3p ad=0.3p p
 xreset_p xota.out reset_bar reset_level vdd sg13_lv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * Cint at the corner in pF (area in um2), as a voltage for the control block
-vcint cint 0 {81.65 * 81.65 * cap_carea * 1e12}
+vcint cint 0 {115.47 * 115.47 * cap_carea * 1e12}
 
 .control
 set num_threads=1

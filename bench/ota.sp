@@ -42,6 +42,8 @@ set num_threads=1
 op
 echo "op_v = $&v(op)"
 echo "out_v = $&v(out)"
+let offset = 1000 * (v(op) - v(on))
+echo "offset_mv = $&offset"
 
 save v(feedback) i(vprobe) v(vctrlhold) v(outhold)
 

@@ -264,3 +264,13 @@ Buffer bench at the fast and cold crossing
 ------------------------------------------
 
 At ff_wcs_1v32_m35C (fast MOS, wcs passives, 1.32 V, -35 C) the cb bench's integrator load sits at its low rail (out at 1 mV), with op and on 72 mV apart, where every other crossing and corner holds them within 4 mV (make crossings, doc/crossings.rst). The bench parks the clocks and holds the drive static, and in its operating point the bridge feeds 38.5 nA of DC into the three positive buffer inputs (11.3, 15.9 and 11.3 nA through the sense sources), with positive_mid 7.5 mV above ip1. The 10 MOhm across Cint cannot carry that, so the integrator rails. The phase margins there are still 52.7, 58.3 and 109.6 degrees. Where the DC comes from is not traced yet: cap_cmim has no leakage in the kit's model, and an isolated rhigh segment with its bulk on its port carries only the current of its own voltage drop.
+
+Integrator offset across the corners (second attempt)
+-----------------------------------------------------
+
+The integrator's systematic offset was read against its output level with op swept open-loop and on at vdd - 0.37 V (scratch bench, .dc at each corner, Cint 20 pF). The first cut (sink 8 um / 2 um, input pair 4 um / 1 um) reads -1.83, -1.77 and -1.94 mV at tt, ss and ff with the output at 0.6 V, and moves by about 1.8 mV a volt of output, which is its finite gain of about 55 dB. A narrower sink shifts every corner alike but pulls them apart: at 6 um the three read -0.49, -0.86 and +0.37 mV, and at 5 um +0.25, -0.35 and +1.66 mV. A longer input pair (8 um / 2 um or 16 um / 4 um) raises the first stage's gain but hardly narrows that spread (-0.07, -0.47 and +0.86 mV with 8 um / 2 um and a 5.5 um sink), because the spread comes from the sink's and the tail's threshold and drain-voltage difference, not from the first stage's gain. No width ratio meets 0.2 mV at all three corners, so the sizes stay as they were (the 5 um sink had also stopped the loop deck at ff, entry above). With the buffer's class-A sources cascoded to 10 MOhm or more, 2 mV of offset drives 0.2 nA, about 0.02 percent of lock error at tt. The offset stays open on the pending list (integrator_offset). A sink and tail with their drains held at the same voltage (a replica or cascoded pair) is the next attempt.
+
+Loop ringing at a gain of 0.59 a drive period
+---------------------------------------------
+
+The first entry above put the poles inside a radius of 0.6 for gains of 0.35 to 1.5, with the transfer taken at the start of the period. The transfer comes at 180 degrees, so each drive period integrates half the old and half the new control level, and with the filter and the bridge's group delay the pole at 0.59 sits at 0.75 and 48 degrees (doc/loop_dynamics.rst). The lock runs of the CI rehearsal of commit abe57b0 rang with poles of 0.74 to 0.81, and settled at ss in 167.7 us. Cint is now 20 pF, which gives 0.296 a drive period at tt (signoff sim of bench loopgain at tt_1v20_27C). The lock bench at ss_1v08_m35C then settled in 135.3 us with a lock error of -0.190 percent (signoff sim of bench lock on the schematic with keet_cb extracted and the lumped bridge, Cint 20 pF and the rest as at commit 0539864). The drive-period frequency crossed lock 40 us after the ramp started, overshot by 27 percent, and returned without ringing. The 40 us of the start are the integrator slewing from its start-up level with twice the capacitance.

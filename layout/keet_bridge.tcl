@@ -6,19 +6,30 @@ file mkdir $out_dir
 
 # unit and array sizes
 set unit_width 0.9
-set unit_length 19.66
+set unit_length(outer) 69.08
+set unit_length(middle) 49.31
+set units_a_row 2
 set cap_side 57.68
 set pitch 1.38
 set track_pitch 0.6
 set wire 0.2
 set head_gap 0.5
 set cap_gap 7.0
-set columns 76
+set columns 24
 
-# segments of row A from the left edge to the centre: name, node, units a row
-# Each negative segment takes the mirror place of its positive one.
+# segments of row A from the left edge to the centre: name, node, unit kind
+# Each negative segment takes the mirror place of its positive one. Outer and
+# middle units differ in length, because four units of one length cannot give
+# 5:7:5. Each length holds its share with the unit's two heads (177.8 Ohm at
+# typical), and the heads do not follow the rhigh corners, so the ratio is exact
+# at typical and moves by 0.02 percent at wcs and bcs.
+# Drive and detector halves meet only where the dp1 well's tap faces the ip2
+# well. Their coupling (about 1.2 fF extracted) reaches the chopped detector with
+# nearly the weight that the in-phase .ac of the f0 reference gives it, so it
+# moves the lock and the reference alike. Beside ip3 or ip1 it would not.
 set segments {
-    dp2 ptop 5   ip2 pmid 5   ip1 pmid 7   ip3 pmid 7   dp1 ptop 7   dp3 ptop 7
+    ip1 pmid outer    ip3 pmid outer    ip2 pmid middle
+    dp1 ptop outer    dp2 ptop middle   dp3 ptop outer
 }
 set counterpart {dp1 dn1 dp2 dn2 dp3 dn3 ip1 in1 ip2 in2 ip3 in3}
 set counterpart_node {ptop ntop pmid nmid}
@@ -70,6 +81,11 @@ proc column_x {k} {
     return $column_pos($k)
 }
 
+proc column_half {k} {
+    global column_length
+    return [expr {$column_length($k) / 2.0}]
+}
+
 # set the columns
 # Every half segment lies in an n-well of its own, tapped on its outer side and
 # tied to the segment's port, so the columns step wider at each well edge. The
@@ -81,9 +97,9 @@ set well_inner [expr {$salblock_half + 0.35}]
 set well_space 1.8
 set group_start {}
 set k 0
-foreach {name node units} $segments {
+foreach {name node kind} $segments {
     lappend group_start $k
-    incr k $units
+    incr k $units_a_row
 }
 set x [expr {-$well_inner - $well_space / 2.0}]
 for {set k [expr {$columns / 2 - 1}]} {$k >= 0} {incr k -1} {
@@ -95,9 +111,12 @@ set column_pos(-1) [expr {$column_pos(0) - $well_outer - 0.6 - $salblock_half}]
 set column_pos($columns) [expr {-$column_pos(-1)}]
 
 # generate the devices
-puts "generating rhigh $unit_width x $unit_length and cap_cmim $cap_side x $cap_side"
-set unit [magic::gencell_makecell sg13g2::rhigh w $unit_width l $unit_length \
-    bar 0 guard 0 vias 0 doports 0]
+foreach kind {outer middle} {
+    puts "generating rhigh $unit_width x $unit_length($kind)"
+    set unit($kind) [magic::gencell_makecell sg13g2::rhigh w $unit_width l $unit_length($kind) \
+        bar 0 guard 0 vias 0 doports 0]
+}
+puts "generating cap_cmim $cap_side x $cap_side"
 set cap [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side doports 0]
 cellname create keet_bridge
 load keet_bridge
@@ -111,16 +130,22 @@ box values 0 0 0 0
 # metal2 track and runs outwards again, so only the crossing is long.
 set chains {}
 set k 0
-foreach {name node units} $segments {
+foreach {name node kind} $segments {
     set a_chain {}
-    for {set i 0} {$i < $units} {incr i} {lappend a_chain [expr {$k + $i}]}
+    for {set i 0} {$i < $units_a_row} {incr i} {lappend a_chain [expr {$k + $i}]}
     set mirror_chain {}
-    foreach column $a_chain {lappend mirror_chain [expr {$columns - 1 - $column}]}
-    dict set chains $name [list $a_chain [lreverse $mirror_chain] $node]
+    foreach column $a_chain {
+        lappend mirror_chain [expr {$columns - 1 - $column}]
+        set column_length($column) $unit_length($kind)
+        set column_length([expr {$columns - 1 - $column}]) $unit_length($kind)
+    }
+    dict set chains $name [list $a_chain [lreverse $mirror_chain] $node $kind]
     dict set chains [dict get $counterpart $name] \
-        [list $mirror_chain [lreverse $a_chain] [dict get $counterpart_node $node]]
-    incr k $units
+        [list $mirror_chain [lreverse $a_chain] [dict get $counterpart_node $node] $kind]
+    incr k $units_a_row
 }
+set column_length(-1) $unit_length(outer)
+set column_length($columns) $unit_length(outer)
 
 # set the floorplan
 # The 2 x 2 capacitor array is centred on the origin and the resistor block sits
@@ -131,26 +156,28 @@ set tracks [expr {2 * [dict size $chains] + 3}]
 set plate_half [expr {$cap_side / 2.0 + 0.6}]
 set cap_offset [expr {$plate_half + $cap_gap / 2.0}]
 set array_top [expr {$cap_offset + $plate_half}]
-set pad_inner [expr {$unit_length / 2.0 + 0.095}]
-set pad_outer [expr {$unit_length / 2.0 + 0.385}]
+set pad_inner 0.095
+set pad_outer 0.385
 set pad_mid [expr {($pad_inner + $pad_outer) / 2.0}]
+set row_half [expr {$unit_length(outer) / 2.0 + $pad_outer}]
 set bus_y(top) [expr {$array_top + 3.5}]
 set bus_y(mid) [expr {$bus_y(top) + $track_pitch}]
-set row_y(b) [expr {$bus_y(mid) + $head_gap + $pad_outer}]
-set track_base [expr {$row_y(b) + $pad_outer + $head_gap}]
-set row_y(a) [expr {$track_base + ($tracks - 1) * $track_pitch + $head_gap + $pad_outer}]
-set top_edge [expr {$row_y(a) + $pad_outer + 0.6}]
+set row_y(b) [expr {$bus_y(mid) + $head_gap + $row_half}]
+set track_base [expr {$row_y(b) + $row_half + $head_gap}]
+set row_y(a) [expr {$track_base + ($tracks - 1) * $track_pitch + $head_gap + $row_half}]
+set top_edge [expr {$row_y(a) + $row_half + 0.6}]
 
-proc head_y {row side} {
+proc head_y {row side k} {
     global row_y pad_mid
-    return [expr {$row_y($row) + ($side eq "top" ? $pad_mid : -$pad_mid)}]
+    set offset [expr {[column_half $k] + $pad_mid}]
+    return [expr {$row_y($row) + ($side eq "top" ? $offset : -$offset)}]
 }
 
 # draw a vertical wire from a head to a height
 proc stub {layer row side k y} {
     global wire
     set x [column_x $k]
-    set y0 [head_y $row $side]
+    set y0 [head_y $row $side $k]
     set half [expr {$wire / 2.0}]
     rect $layer [expr {$x - $half}] [expr {min($y0, $y) - $half}] \
         [expr {$x + $half}] [expr {max($y0, $y) + $half}]
@@ -162,22 +189,34 @@ proc jumper {row side k1 k2} {
     set half [expr {$unit_width / 2.0 - 0.02}]
     set x1 [expr {[column_x [expr {min($k1, $k2)}]] - $half}]
     set x2 [expr {[column_x [expr {max($k1, $k2)}]] + $half}]
+    set inner [expr {[column_half $k1] + $pad_inner}]
+    set outer [expr {[column_half $k1] + $pad_outer}]
     if {$side eq "top"} {
-        rect m1 $x1 [expr {$row_y($row) + $pad_inner}] $x2 [expr {$row_y($row) + $pad_outer}]
+        rect m1 $x1 [expr {$row_y($row) + $inner}] $x2 [expr {$row_y($row) + $outer}]
     } else {
-        rect m1 $x1 [expr {$row_y($row) - $pad_outer}] $x2 [expr {$row_y($row) - $pad_inner}]
+        rect m1 $x1 [expr {$row_y($row) - $outer}] $x2 [expr {$row_y($row) - $inner}]
     }
 }
 
+# draw a via stack from a metal1 head up to metal3
+proc head_via {row side k} {
+    set x [column_x $k]
+    set y [head_y $row $side $k]
+    via via1 $x $y
+    via via2 $x $y
+    pad m2 $x $y
+}
+
 # place the units and join each half
-# A half of odd length enters at its top head and leaves at its bottom head.
+# A half of two units enters and leaves at its top heads, so its far end runs
+# over its own units on metal3 to the tracks below it.
 puts "placing [expr {2 * $columns + 4}] rhigh units in two rows"
 foreach {name chain} $chains {
-    lassign $chain a_chain b_chain node
+    lassign $chain a_chain b_chain node kind
     foreach row {a b} half [list $a_chain $b_chain] {
         set i 1
         foreach k $half {
-            place $unit ${name}_$row$i [column_x $k] $row_y($row)
+            place $unit($kind) ${name}_$row$i [column_x $k] $row_y($row)
             if {$i < [llength $half]} {
                 set side [expr {$i % 2 ? "bottom" : "top"}]
                 jumper $row $side $k [lindex $half $i]
@@ -187,17 +226,17 @@ foreach {name chain} $chains {
     }
 }
 foreach row {a b} {
-    place $unit dummy_${row}_left [column_x -1] $row_y($row)
-    place $unit dummy_${row}_right [column_x $columns] $row_y($row)
+    place $unit(outer) dummy_${row}_left [column_x -1] $row_y($row)
+    place $unit(outer) dummy_${row}_right [column_x $columns] $row_y($row)
 }
 
 # draw the wells and their taps
 # Each well takes the segment's port, so the body capacitance of the units goes to
 # a driven node instead of the substrate.
-set well_half [expr {$unit_length / 2.0 + 0.96}]
 set well_taps {}
 foreach {name chain} $chains {
-    lassign $chain a_chain b_chain node
+    lassign $chain a_chain b_chain node kind
+    set well_half [expr {$unit_length($kind) / 2.0 + 0.96}]
     set taps {}
     foreach row {a b} half [list $a_chain $b_chain] {
         set xs {}
@@ -210,8 +249,8 @@ foreach {name chain} $chains {
         set x2 [expr {$inner - $sign * $well_inner}]
         rect nwell [expr {min($x1, $x2)}] [expr {$row_y($row) - $well_half}] \
             [expr {max($x1, $x2)}] [expr {$row_y($row) + $well_half}]
-        set y1 [expr {$row_y($row) - $unit_length / 2.0}]
-        set y2 [expr {$row_y($row) + $unit_length / 2.0}]
+        set y1 [expr {$row_y($row) - $unit_length($kind) / 2.0}]
+        set y2 [expr {$row_y($row) + $unit_length($kind) / 2.0}]
         rect nsd [expr {$x_tap - 0.25}] $y1 [expr {$x_tap + 0.25}] $y2
         rect nsc [expr {$x_tap - 0.18}] [expr {$y1 + 0.07}] [expr {$x_tap + 0.18}] [expr {$y2 - 0.07}]
         lappend taps $x_tap
@@ -236,7 +275,8 @@ foreach group {i d} {
         incr track
         rect m1 [expr {$x_a - 0.1}] [expr {$y - 0.1}] [expr {$x_a + 0.1}] [expr {$top_edge + $wire / 2.0}]
         via via1 $x_a $y
-        set y_b [expr {$row_y(b) + $unit_length / 2.0 - 0.3}]
+        set kind [lindex [dict get $chains $name] 3]
+        set y_b [expr {$row_y(b) + $unit_length($kind) / 2.0 - 0.3}]
         via via1 $x_b $y_b
         via via2 $x_b $y_b
         pad m2 $x_b $y_b
@@ -252,8 +292,9 @@ foreach group {i d} {
 # cross from row A to row B
 # Positive crossings take the upper tracks and negative ones the lower tracks,
 # with a vss track between, because a positive crossing and its negative mirror
-# span the same columns in opposite phase. The row A end comes down on metal1 and
-# the row B start goes up on metal3, since the two mirrors meet in one column.
+# span the same columns in opposite phase. The row A end comes down on metal3 over
+# its unit and the row B start goes up on metal1, since the two mirrors meet in
+# one column.
 set order {}
 foreach group {p n} {
     set by_length {}
@@ -275,13 +316,11 @@ foreach name [lreverse $order] {
     lassign [dict get $chains $name] a_chain b_chain node
     set k_a [lindex $a_chain end]
     set k_b [lindex $b_chain 0]
-    stub m1 a bottom $k_a $y
-    via via1 [column_x $k_a] $y
-    via via1 [column_x $k_b] [head_y b top]
-    via via2 [column_x $k_b] [head_y b top]
-    pad m2 [column_x $k_b] [head_y b top]
-    stub m3 b top $k_b $y
-    via via2 [column_x $k_b] $y
+    head_via a top $k_a
+    stub m3 a top $k_a $y
+    via via2 [column_x $k_a] $y
+    stub m1 b top $k_b $y
+    via via1 [column_x $k_b] $y
     rect m2 [expr {min([column_x $k_a], [column_x $k_b]) - 0.15}] [expr {$y - $wire / 2.0}] \
         [expr {max([column_x $k_a], [column_x $k_b]) + 0.15}] [expr {$y + $wire / 2.0}]
 }
@@ -296,8 +335,9 @@ foreach {name chain} $chains {
         [expr {[column_x $k_port] + $wire / 2.0}] [expr {$top_edge + $wire / 2.0}]
     set k_end [lindex $b_chain end]
     set y $bus_y([string range $node 1 end])
-    stub m1 b bottom $k_end $y
-    via via1 [column_x $k_end] $y
+    head_via b top $k_end
+    stub m3 b top $k_end $y
+    via via2 [column_x $k_end] $y
     dict lappend bus_reach $node [column_x $k_end]
 }
 
@@ -360,14 +400,14 @@ set vss_x [expr {max($cap_offset + $plate_half + 1.5, $strip_x)}]
 set vss_y $row_y(b)
 foreach sign {-1 1} {
     set x [expr {$sign * $strip_x}]
-    set y1 [expr {$row_y(b) - $pad_outer - 0.2}]
-    set y2 [expr {$row_y(a) + $pad_outer + 0.2}]
+    set y1 [expr {$row_y(b) - $row_half - 0.2}]
+    set y2 [expr {$row_y(a) + $row_half + 0.2}]
     rect psd [expr {$x - 0.25}] $y1 [expr {$x + 0.25}] $y2
     rect psc [expr {$x - 0.18}] [expr {$y1 + 0.07}] [expr {$x + 0.18}] [expr {$y2 - 0.07}]
     set k [expr {$sign < 0 ? -1 : $columns}]
     foreach row {a b} {
         foreach side {top bottom} {
-            set y [head_y $row $side]
+            set y [head_y $row $side $k]
             rect m1 [expr {min($x, [column_x $k])}] [expr {$y - 0.145}] \
                 [expr {max($x, [column_x $k])}] [expr {$y + 0.145}]
         }

@@ -7,19 +7,19 @@ load keet_cb
 
 # Set the floorplan
 set columnpitch 13.0
-set columnstart 27.0
-set inverterstart 15.2
+set columnstart 38.1
+set inverterstart 26.3
 set inverterpitch 2.0
-set right 104.6
+set right 115.7
 set nrowbottom 5.1
-set prowtop 26.2
+set prowtop 26.8
 set chopperstart [expr {$inverterstart + 0.9 - 0.15}]
 
 foreach {name y} {
     A0 0.6 A1 1.2 A2 1.8 A3 2.4 A4 3.0 A5 3.6
     B0 14.0 B1 14.6 B2 15.2 B3 15.8 B4 16.4 B5 17.0 B6 17.6 B7 18.2 B8 18.8 B9 19.4 B10 20.0
-    B11 20.6 B12 21.2
-    C0 27.7 C1 28.3 C2 28.9 C3 29.5 C4 30.1
+    B11 20.6 B12 21.2 B13 21.8
+    C0 28.3 C1 28.9 C2 29.5 C3 30.1 C4 30.7
 } {
     set track($name) $y
 }
@@ -30,6 +30,7 @@ set global(A1) on
 set global(B0) nbias
 set global(B11) pbias
 set global(B12) cmgate
+set global(B13) pcasc
 set global(C0) op
 set global(C1) on
 set global(C4) vdd
@@ -49,8 +50,11 @@ proc via {layer x y} {
 }
 
 # Record a via2 or via3 on a track, so its segment covers it
-proc tap {trackname net x} {
+proc tap {trackname net x {own ""}} {
     global track global group points start
+    if {$own eq ""} {
+        set own $group
+    }
     set shared [info exists global($trackname)]
     if {[info exists start($trackname)] && $x < $start($trackname)} {
         set shared 0
@@ -61,7 +65,7 @@ proc tap {trackname net x} {
         }
         set key [list $trackname $net global]
     } else {
-        set key [list $trackname $net $group]
+        set key [list $trackname $net $own]
     }
     lappend points($key) $x
 }
@@ -106,7 +110,8 @@ proc terminal {type x center w spec} {
         rect m1 [expr {$x - 0.15}] $center [expr {$x + 0.15}] [expr {$prowtop + 0.9}]
         return
     }
-    set trackname [lindex $spec 0]
+    # A third word names a group of its own, so a track can serve two nets side by side
+    lassign $spec trackname net own
     set y $track($trackname)
 
     # Widen the metal1 of a narrow device to its minimum area
@@ -123,26 +128,30 @@ proc terminal {type x center w spec} {
         rect m2 [expr {$x - 0.1}] $center [expr {$x + 0.1}] $y
     }
     via via2 $x $y
-    tap $trackname $net $x
+    tap $trackname $net $x $own
 }
 
 # Draw one transistor with its three wires
 proc transistor {type name w l x west gate east} {
     global track
 
-    # Leave out the via1 of a side tied to its rail by metal1 alone
+    # Leave out the via1 of a side tied by metal1 alone, to its rail or to a neighbour
     set rail [expr {$type eq "nmos" ? "vss" : "vdd"}]
     set vias {}
-    if {[lindex $west end] eq $rail} {
+    if {[lindex $west end] eq $rail || [lindex $west 0] eq "strap"} {
         lappend vias viadrn 0
     }
-    if {[lindex $east end] eq $rail} {
+    if {[lindex $east end] eq $rail || [lindex $east 0] eq "strap"} {
         lappend vias viasrc 0
     }
     set center [device $type $name $w $l $x $vias]
     set side [expr {$l / 2.0 + 0.19}]
-    terminal $type [expr {$x - $side}] $center $w $west
-    terminal $type [expr {$x + $side}] $center $w $east
+    if {[lindex $west 0] ne "strap"} {
+        terminal $type [expr {$x - $side}] $center $w $west
+    }
+    if {[lindex $east 0] ne "strap"} {
+        terminal $type [expr {$x + $side}] $center $w $east
+    }
     lassign $gate trackname net
     set y $track($trackname)
     if {$type eq "nmos"} {
@@ -154,6 +163,17 @@ proc transistor {type name w l x west gate east} {
     }
     via via2 $x $y
     tap $trackname $net $x
+}
+
+# Join the facing sides of two neighbours of one row in metal1
+proc strap {type w west east} {
+    global nrowbottom prowtop
+    if {$type eq "nmos"} {
+        set center [expr {$nrowbottom + $w / 2.0}]
+    } else {
+        set center [expr {$prowtop - $w / 2.0}]
+    }
+    rect m1 [expr {$west - 0.15}] [expr {$center - 0.15}] [expr {$east + 0.15}] [expr {$center + 0.15}]
 }
 
 # Join tracks of one net with a metal4 riser
@@ -171,20 +191,33 @@ proc span {first last} {
     return [list [expr {$track($first) - 0.15}] [expr {$track($last) + 0.15}]]
 }
 
-# Draw the common-mode loop
+# Draw the common-mode reference, the cascode bias and the two sense pairs
+# Source and drain wires of the nmos row run down and those of the pmos row run up, clear of
+# the gate contacts, and risers join them to the gate tracks. The right half reuses A2 to A4
+# and C2 for other nets.
 set group common
-transistor nmos xreferencesink 1 2 1.94 vss {B0 nbias} {A2 reference}
-transistor nmos xtail 2 2 5.22 vss {B0 nbias} {A3 tail}
-transistor nmos xsensep 2 1 8.0 {A5 vdd} {B2 op} {A3 tail}
-transistor nmos xsenseref 4 1 10.28 {A3 tail} {B1 reference} {A4 cmgate}
-transistor nmos xsensen 2 1 12.56 {A3 tail} {B3 on} {A5 vdd}
-transistor pmos xreferencediode 4 0.5 3.5 {C2 reference} {B1 reference} vdd
-transistor pmos xcmdiode 1 1 6.6 {C3 cmgate} {B12 cmgate} vdd
-riser reference 2.5 {*}[span A2 C2] {A2 B1 C2}
-riser op 9.0 {*}[span A0 C0] {A0 B2 C0}
-riser cmgate 11.4 {*}[span A4 C3] {A4 B12 C3}
-riser on 12.0 {*}[span A1 C1] {A1 B3 C1}
-riser vdd 13.8 {*}[span A5 C4] {A5 C4}
+transistor nmos xreferencelower 0.3 2 1.84 vss {B4 replica} {A2 replica}
+transistor nmos xreferenceupper 1 1 4.72 {A2 replica} {B1 reference} {A3 reference}
+transistor nmos xcascodesink 1 2 7.6 vss {B0 nbias} {A4 pcasc}
+transistor nmos xtailp 1 2 10.98 vss {B0 nbias} {A2 tailp right}
+transistor nmos xsensep 2 1 13.86 {A5 vdd} {B2 op} {A2 tailp right}
+transistor nmos xsenserefp 2 1 16.24 {A2 tailp right} {B1 reference} {A4 cmgate right}
+transistor nmos xsenserefn 2 1 18.62 {A4 cmgate right} {B1 reference} {A3 tailn right}
+transistor nmos xsensen 2 1 21.0 {A3 tailn right} {B3 on} {A5 vdd}
+transistor nmos xtailn 1 2 23.88 {A3 tailn right} {B0 nbias} vss
+transistor pmos xreferencesource 1 2 1.84 vdd {B11 pbias} {C3 reference}
+transistor pmos xcascodediode 0.5 6 8.72 vdd {B13 pcasc} {C2 pcasc}
+transistor pmos xcmdiode 0.75 1 21.5 vdd {B12 cmgate} {strap cmtop}
+transistor pmos xcmcascode 0.75 0.5 23.23 {strap cmtop} {B13 pcasc} {C2 cmgate right}
+strap pmos 0.75 [expr {21.5 + 0.69}] [expr {23.23 - 0.44}]
+riser replica 3.5 {*}[span A2 B4] {A2 B4}
+riser reference 5.9 {*}[span A3 C3] {A3 B1 C3}
+riser pcasc 9.5 {*}[span A4 C2] {A4 B13 C2}
+riser op 15.9 {*}[span A0 C0] {A0 B2 C0}
+riser vdd 19.6 {*}[span A5 C4] {A5 C4}
+riser on 20.3 {*}[span A1 C1] {A1 B3 C1}
+set group right
+riser cmgate 18.9 {*}[span A4 C2] {A4 B12 C2}
 
 # Draw the chopper inverters in phase order
 set index 0
@@ -234,12 +267,14 @@ foreach {side segment} {p 1 n 2 p 3 n 3 p 2 n 1} {
     set gate g$side$segment
 
     transistor nmos xsink$side$segment 4 2 [expr {$x0 + 1.34}] vss {B0 nbias} [list A3 $input]
-    transistor nmos xcascode$side$segment 8 0.3 [expr {$x0 + 3.77}] [list A3 $input] [list B1 $gate] [list A2 $drain]
+    transistor nmos xcascode$side$segment 8 0.5 [expr {$x0 + 3.77}] [list A3 $input] [list B1 $gate] [list A2 $drain]
     transistor nmos xswitchn$side$segment 0.5 0.5 [expr {$x0 + 5.45}] [list A2 $drain] [list $high high$segment] [list $firsttrack $first]
     transistor nmos xswitchm$side$segment 0.5 0.5 [expr {$x0 + 7.23}] [list $secondtrack $second] [list $low low$segment] [list A2 $drain]
     transistor nmos xboost$side$segment 0.3 2 [expr {$x0 + 9.76}] [list A4 $gate] [list B2 $input] vss
 
-    transistor pmos xtop$side$segment 4 1 [expr {$x0 + 2.6}] [list C2 $drain] {B12 cmgate} vdd
+    transistor pmos xtop$side$segment 4 1 [expr {$x0 + 2.6}] vdd {B12 cmgate} [list strap top$side$segment]
+    transistor pmos xtopcascode$side$segment 4 0.5 [expr {$x0 + 4.45}] [list strap top$side$segment] {B13 pcasc} [list C2 $drain]
+    strap pmos 4 [expr {$x0 + 3.29}] [expr {$x0 + 4.01}]
     transistor pmos xswitchp$side$segment 2 0.5 [expr {$x0 + 6.34}] [list C2 $drain] [list $low low$segment] [list $firstupper $first]
     transistor pmos xswitchq$side$segment 2 0.5 [expr {$x0 + 8.3}] [list $secondupper $second] [list $high high$segment] [list C2 $drain]
     transistor pmos xload$side$segment 1 2 [expr {$x0 + 10.9}] [list C3 $gate] {B11 pbias} vdd
@@ -303,7 +338,7 @@ rect psd 0.3 [expr {$nrowbottom - 0.9}] [expr {$right + 0.3}] [expr {$nrowbottom
 rect m1 0.3 [expr {$nrowbottom - 0.9}] [expr {$right + 0.3}] [expr {$nrowbottom - 0.6}]
 
 # Draw the nwell and its tap strip over the pmos row
-rect nwell 0.0 [expr {$track(B12) + 0.4}] [expr {$right + 0.6}] [expr {$prowtop + 1.3}]
+rect nwell 0.0 [expr {$track(B13) + 0.4}] [expr {$right + 0.6}] [expr {$prowtop + 1.3}]
 box values 0.37 [expr {$prowtop + 0.67}] [expr {$right + 0.23}] [expr {$prowtop + 0.83}]
 paint nsc
 rect nsd 0.3 [expr {$prowtop + 0.6}] [expr {$right + 0.3}] [expr {$prowtop + 0.9}]

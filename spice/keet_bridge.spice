@@ -1,47 +1,30 @@
 * KEET Wien bridge
 
-* outer segment, 14 units
-* Every segment is drawn as units of rhigh 0.9 um x 19.66 um in series, each with its
-* own two heads, and is simulated the same way. 19.66 um holds 32.79 kOhm a unit with
-* the heads (14 units 459.0 kOhm at typical).
+* outer segment, 4 units
+* Every segment is drawn as four units of rhigh 0.9 um wide in series, two in each row,
+* and is simulated the same way. Five to seven needs two lengths, and each length holds
+* its share with the unit's two heads of 177.8 Ohm at typical: 69.08 um gives
+* 114.75 kOhm (459.0 kOhm a segment) and 49.31 um gives 81.96 kOhm (327.8 kOhm).
 * The units of a segment lie in n-wells tied to the segment's port (the well pin), so
-* their body capacitance goes to a driven node instead of vss. The typical centre is
-* -2.13 percent with the wells on vss and +0.95 percent with them on the ports.
+* their body capacitance goes to a driven node instead of vss.
 .subckt keet_bridge_outer first last well
-xunit1 first n1 well rhigh w=0.9u l=19.66u
-xunit2 n1 n2 well rhigh w=0.9u l=19.66u
-xunit3 n2 n3 well rhigh w=0.9u l=19.66u
-xunit4 n3 n4 well rhigh w=0.9u l=19.66u
-xunit5 n4 n5 well rhigh w=0.9u l=19.66u
-xunit6 n5 n6 well rhigh w=0.9u l=19.66u
-xunit7 n6 n7 well rhigh w=0.9u l=19.66u
-xunit8 n7 n8 well rhigh w=0.9u l=19.66u
-xunit9 n8 n9 well rhigh w=0.9u l=19.66u
-xunit10 n9 n10 well rhigh w=0.9u l=19.66u
-xunit11 n10 n11 well rhigh w=0.9u l=19.66u
-xunit12 n11 n12 well rhigh w=0.9u l=19.66u
-xunit13 n12 n13 well rhigh w=0.9u l=19.66u
-xunit14 n13 last well rhigh w=0.9u l=19.66u
+xunit1 first n1 well rhigh w=0.9u l=69.08u
+xunit2 n1 centre well rhigh w=0.9u l=69.08u
+xunit3 centre n3 well rhigh w=0.9u l=69.08u
+xunit4 n3 last well rhigh w=0.9u l=69.08u
 .ends keet_bridge_outer
 
-* middle segment, 10 units
+* middle segment, 4 units
 .subckt keet_bridge_middle first last well
-xunit1 first n1 well rhigh w=0.9u l=19.66u
-xunit2 n1 n2 well rhigh w=0.9u l=19.66u
-xunit3 n2 n3 well rhigh w=0.9u l=19.66u
-xunit4 n3 n4 well rhigh w=0.9u l=19.66u
-xunit5 n4 n5 well rhigh w=0.9u l=19.66u
-xunit6 n5 n6 well rhigh w=0.9u l=19.66u
-xunit7 n6 n7 well rhigh w=0.9u l=19.66u
-xunit8 n7 n8 well rhigh w=0.9u l=19.66u
-xunit9 n8 n9 well rhigh w=0.9u l=19.66u
-xunit10 n9 last well rhigh w=0.9u l=19.66u
+xunit1 first n1 well rhigh w=0.9u l=49.31u
+xunit2 n1 centre well rhigh w=0.9u l=49.31u
+xunit3 centre n3 well rhigh w=0.9u l=49.31u
+xunit4 n3 last well rhigh w=0.9u l=49.31u
 .ends keet_bridge_middle
 
 .subckt keet_bridge dp1 dp2 dp3 dn1 dn2 dn3 ip1 ip2 ip3 in1 in2 in3 vss
 
 * The capacitors are 5 pF with the kit's sidewall term (57.68 um gives 4.9997 pF).
-* Outer segments carry 14 units and middle ones 10, so the conductances are 5:7:5.
 * Drive segments take their drive port as well and detector segments their buffer
 * input, both held at low impedance. The well junctions to the substrate sit on those
 * ports and are not in this netlist.

@@ -26,8 +26,10 @@ Xcompensation first zero vss rppd w=0.5u l=20u
 Xcompensationcap zero out cap_cmim w=30u l=30u
 
 * integrating capacitors
-Xintegrate feedback op cap_cmim w=81.65u l=81.65u
-Xbalance on vss cap_cmim w=81.65u l=81.65u
+* Cint is 20 pF, twice the first cut, which puts the loop gain at about 0.3 a drive
+* period where the sampled loop settles fastest (doc/loop_dynamics.rst).
+Xintegrate feedback op cap_cmim w=115.47u l=115.47u
+Xbalance on vss cap_cmim w=115.47u l=115.47u
 
 * strobe buffers
 Xsamplebar vdd vss sample samplelow keet_ota_inverter
