@@ -274,3 +274,26 @@ Loop ringing at a gain of 0.59 a drive period
 ---------------------------------------------
 
 The first entry above put the poles inside a radius of 0.6 for gains of 0.35 to 1.5, with the transfer taken at the start of the period. The transfer comes at 180 degrees, so each drive period integrates half the old and half the new control level, and with the filter and the bridge's group delay the pole at 0.59 sits at 0.75 and 48 degrees (doc/loop_dynamics.rst). The lock runs of the CI rehearsal of commit abe57b0 rang with poles of 0.74 to 0.81, and settled at ss in 167.7 us. Cint is now 20 pF, which gives 0.296 a drive period at tt (signoff sim of bench loopgain at tt_1v20_27C). The lock bench at ss_1v08_m35C then settled in 135.3 us with a lock error of -0.190 percent (signoff sim of bench lock on the schematic with keet_cb extracted and the lumped bridge, Cint 20 pF and the rest as at commit 0539864). The drive-period frequency crossed lock 40 us after the ramp started, overshot by 27 percent, and returned without ringing. The 40 us of the start are the integrator slewing from its start-up level with twice the capacitance.
+
+Buffer output resistance and common mode
+----------------------------------------
+
+The first cut's class-A sources (Xtop, 4 um / 1 um) were not cascoded, so the buffer's differential output resistance at op and on with the clocks parked was 2.14, 3.41 and 0.695 MOhm at tt, ss and ff (the cb bench's new rout figure on the first cut). Each source now has a 4 um / 0.5 um PMOS cascode, and the common-gate device is 0.5 um long instead of 0.3 um. The common-mode reference is a replica of a booster and its load plus one NMOS diode near weak inversion (0.606, 0.743 and 0.508 V at tt, ss and ff), and op and on each have a sense pair of their own against it, summed into a cascoded PMOS diode. The cb bench reads 85.7, 42.0 and 51.2 MOhm at tt, ss and ff (signoff sim of bench cb at commit 8de5d5c), against 88, 42.2 and 58 MOhm by hand from the .op, and the drawn cell reads 85.7, 42.0 and 51.2 MOhm (cb_drawn). The input resistance is 334, 345 and 306 ohm, the worst phase margin 60.6 degrees, and the cell draws 17.98 uA at tt.
+
+Four first guesses failed on the way. A long NMOS diode from pbias as the reference gave 0.40 V at tt, which left the common-gate device in triode (rin 696 ohm), and a longer one followed the bias spread the wrong way and collapsed the common-mode loop at ss (op at 0.167 V). op then sat 42 to 69 mV below the reference, because the kit's narrow-width effects make a 4 um / 2 um sink carry 4.9 times a 1 um tail. The summing diode is now cascoded like the sources and 0.75 um wide, and a first width of 1.4 um went the wrong way and collapsed the loop at ss. The cascode-gate diode was 0.5 um / 4 um first, which left the sources 0.101 V where 0.116 V is needed at ss, and 9 um gave 6.15 MOhm at ff_bcs_1v08_125C, so it is 6 um.
+
+Two terms stay open. With the clocks running the resistance falls to 8.3 MOhm at tt and 3.3 MOhm at ff (a scratch bench with op and on held 4 mV apart and ck at 4 f0), and it doubles at half the clock frequency. The chopper edges overlap (low1 falls 2.0 ns before high1 rises at tt), so both switches of a drain conduct for a moment and join op to on. With 2.2 mV of integrator offset that is still only 0.024 percent of lock error at tt and 0.04 percent at ff. At the crossing ss_bcs_1v08_125C the resistance is 1.18 MOhm, because 0.387 V above op is less than the 0.456 V that the two PMOS need at 5.35 uA, so no cascode bias fits there. The lock bench at tt_1v20_27C with the new cell and the first cut's 10 pF Cint locked at -0.332 percent (signoff sim of bench lock in a scratch copy), against -0.519 percent before.
+
+Bridge redrawn with four units a segment
+----------------------------------------
+
+The bridge is now drawn with four rhigh units a segment, two in each row. Four units of one length cannot give 5:7:5, so the outer units are 69.08 um and the middle ones 49.31 um long, both 0.9 um wide, and each length holds its share with the unit's two heads (177.8 ohm at typical). Lengths in the plain ratio 7:5 would leave the middle conductance 0.062 percent high by hand, more than the 0.05 percent budget. An .op of the schematic segments (a scratch configuration through signoff sim) gives 459.00 and 327.84 kOhm, 45 ppm above 7:5 at tt_1v20_27C, +169 ppm at ss_1v08_m35C and -161 ppm at ff_1v32_125C, as by hand, because the kit's head resistance does not follow the wcs and bcs sheet resistance. A half of two units enters and leaves on the same side, so its far end runs back over its own units on Metal3.
+
+The first drawing kept the old order of the halves. Its extracted centre was +0.59 percent, and the lock bench at tt_1v20_27C with that bridge extracted gave -0.641 percent, against -0.519 percent with the lumped view on the same machine. Where a drive well's tap faces a detector well, the 69 um units put 1.2 to 1.5 fF between the two ports (dp2 to ip2, dp1 to ip3). The in-phase .ac of the f0 reference counts each such capacitor alike, but the chopped detector weighs dp2 into ip2 at 1.46 times that and dp1 into ip3 not at all, which moves the lock error by -0.08 percent by hand. The halves now lie as ip1 ip3 ip2 dp1 dp2 dp3, so drive and detector meet only at dp1 beside ip2, which the detector weighs as the reference does. The extracted centre is +0.22 percent (236.51 kHz), and the lock bench at tt_1v20_27C with it extracted gives -0.492 percent, settled from 120.0 us (first cut of keet_cb and Cint of 10 pF).
+
+That lock run took 31.9 minutes (34.8 with the first order) against 17.0 minutes with the lumped view, with the same number of time points, so each time point costs about twice as much. Magic extracts the body of every rhigh unit as a floating node (52 a bridge, tied to ground by signoff through 1e15 ohm), with about 8.5 fF to its well. The 56 added rhigh devices explain about a tenth of the extra time, and the rest was not traced. Twice the time on the lock, loop, supply, ripple and mismatch benches would take CI past its 100-minute plan, so those benches still simulate the lumped view, and extracted_loop stays on the pending list.
+
+Equal loads on the eight phase lines (second attempt on lock_skew)
+------------------------------------------------------------------
+
+A new skew bench (ck through a copy of the VCO's output stage into keet_div, keet_drive on keet_bridge and the chopper path of keet_cb_core) measured the divider of commit 0539864: the centre segment's drive edges lag its chopper edges by 6.87 ns at tt and 7.88 ns at ff, and the outer segments by 2.5 and 7.0 ns at ff. A redesigned divider launches every phase from a clock edge through a select gate (master while the clock is high, slave while it is low), drives every phase line from an equal 4 um / 2 um inverter, gives p0, p180, p90 and p270 dummy gates so that every line carries one drive pre-inverter and one chopper inverter, feeds the strobe gates from the select nodes, and puts a pre-inverter ahead of each drive inverter, with the logic at 0.5 um and the latches at 4 um. It gives 0.27 ns worst at tt (0.13, 0.11 and 0.27 ns for the three segments) and 4.4 uA for divider and drive. The whole IP from the supply ramp then stopped with 'timestep too small' on node vdd at 5.4 to 5.7 us at ss_1v08_m35C, as in review finding C1, with ramps of 9.8 and 10 us (a short ramp deck through signoff sim). The cause was not found in the time of this attempt, so the divider, the skew bench and its row are not in the design. The 8 um divider stays.
