@@ -47,9 +47,10 @@ xreference 0 drive_hi drive_lo level keet_bridge_reference
 set num_threads=1
 * With any XSPICE device in the circuit ngspice lowers trtol from its default of 7 to 1,
 * which costs this deck 2.3 times the CPU. At 7 the longer steps let a Newton iterate
-* run away on a ck edge, and the deck stopped at tt and ss; 5 runs through at tt, ss
-* and ff (doc/failures.rst, 'trtol lowered by the co-simulation').
-set xtrtol=5
+* run away on a ck edge, and the deck stopped at tt and ss. 5 ran through at every
+* corner until the buffer was cascoded and Cint doubled, and then stopped at tt at
+* 233.3 us; 4 runs through at tt (doc/failures.rst, 'trtol lowered by the co-simulation').
+set xtrtol=4
 save v(ck) v(rtc) v(gate) i(vsup) v(vctrl) v(xdut.xota.out)
 + i(v.xreference.vp1) i(v.xreference.vp2) i(v.xreference.vp3)
 + i(v.xreference.vn1) i(v.xreference.vn2) i(v.xreference.vn3)

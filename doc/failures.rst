@@ -130,6 +130,8 @@ Over the same 150 us at xtrtol 7, the option itl4 30, abstol 1e-10, vntol 1e-5, 
 
 Longer steps bring the runaway Newton iterates back. With xtrtol 7 the whole deck stopped with 'timestep too small' at 772 us at tt_1v20_27C and at 336.5 us at ss_1v08_m35C, and ran through at ff_1v32_125C (66.5 minutes). The clamp in watch mode (the clamp library, which only logs in that mode) showed the divider's two clock lines at 3.3 V and -9.0 V in the first iterate of the step at ss where the run stopped. With xtrtol 15 the deck stopped at 284 us at tt. With xtrtol 4 the ss deck ran through (40.5 minutes), and with xtrtol 5 the tt deck ran through (49.5 minutes, count 927, count error 0 LSB, lock error -0.483 percent). The runs with xtrtol 3 and 4 at tt were ended without a stop at 740 and 854 us to free the cores. All of these are scratch copies of the deck outside signoff, seven or eight at a time on the 8 cores. The loop deck now sets xtrtol 5. In signoff sim it ran through at all three corners (42.8, 28.1 and 55.6 minutes), and in the CI rehearsal of commit d237711 in 32.9, 21.1 and 57.5 minutes, under the bench's limit of 95 minutes in signoff/keet.toml. A run that stops is still possible at a corner or after a change of the circuit, because each stop is a single runaway iterate, and the stops reproduce exactly for one deck.
 
+With the cascoded buffer and Cint of 20 pF, the CI rehearsal of commit 8de5d5c stopped the loop deck at tt_1v20_27C at 233.279 us ('timestep too small', with a step of 2.5e-20 s), while ss and ff ran through, so function_typical, function_corners and supply_current had no value. signoff sim of the same deck at tt ran through with xtrtol 4 (21.1 minutes) and with xtrtol 3 (25.5 minutes), two runs sharing the cores. The deck now sets xtrtol 4, which had also run through at ss before. With xtrtol 4 the tt run gave count 931, 0 LSB and 45.95 uA, and with xtrtol 3 count 929, 0 LSB and 45.82 uA.
+
 Over 150 to 400 us at tt the mean frequency at xtrtol 7 was 948.33 kHz. The clean case of the ripple deck (reltol 1e-4, no co-simulation, started near the lock point) settled to 948.81 kHz with trapezoidal and 948.76 kHz with gear integration over 60 to 100 us, so the looser deck reads about 0.05 percent low.
 
 Drive-period jitter of the loop deck
@@ -237,7 +239,7 @@ The lock bench locks at -0.519 percent at tt_1v20_27C (signoff sim of bench lock
 Settling at the slow corner
 ---------------------------
 
-From the supply ramp at ss_1v08_m35C the VCO first runs 53 percent fast, and the loop then rings with a period of about six drive periods, at +0.80 percent at 114 us, -0.50 percent at 134 us and +0.19 percent at 154 us, so the drive-period average stays within 0.1 percent only from 167.7 us (signoff sim of bench lock at commit d1032a7). The row allows 150 us. That record ended 26 drive periods after 150 us and left 23 drive periods after settling, fewer than the 24 of three ringing cycles, so the post step gave no lock error. The record now runs to 26 drive periods past 200 us. The ringing is the loop's gain per drive period of 0.57 at ss with the two-step hold and the filter ahead of it, which a z-domain model is to set lower (pending row hold_filter_damping).
+From the supply ramp at ss_1v08_m35C the VCO first runs 53 percent fast, and the loop then rings with a period of about six drive periods, at +0.80 percent at 114 us, -0.50 percent at 134 us and +0.19 percent at 154 us, so the drive-period average stays within 0.1 percent only from 167.7 us (signoff sim of bench lock at commit d1032a7). The row allows 150 us. That record ended 26 drive periods after 150 us and left 23 drive periods after settling, fewer than the 24 of three ringing cycles, so the post step gave no lock error. The record now runs to 26 drive periods past 200 us. The ringing is the loop's gain per drive period of 0.57 at ss with the two-step hold and the filter ahead of it, which a z-domain model is to set lower (pending row hold_filter_damping). That was done with Cint of 20 pF (entry 'Loop ringing at a gain of 0.59 a drive period'), and the CI rehearsal of commit 8de5d5c settled at ss in 136.9 us, which meets the row.
 
 Ripple shift over whole ringing cycles
 --------------------------------------
@@ -257,7 +259,7 @@ The kit's rhigh mismatch library draws its sheet-resistance factor as gauss(1, 1
 CI run time
 -----------
 
-The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks. The CI rehearsal of commit abe57b0, with the lock bench, the windowed supply and ripple decks and the integrator in the mismatch bench, took 71.2 minutes and 457 minutes of CPU on 8 cores: 56.9 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (44.5 minutes), and 13.9 minutes for the planted faults. The loop deck at ff took 31.9 minutes there, against 57.5 minutes in the rehearsal of commit d237711, with the same figures to the last digit. The controller's RTL changed between the two and the other runs on the cores differed, and which of these saved the time was not traced. Under 30 minutes the work must come from fewer and shorter transients, which the loop damping and a faster divider (pending rows hold_filter_damping and ripple_path) would allow.
+The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks. The CI rehearsal of commit abe57b0, with the lock bench, the windowed supply and ripple decks and the integrator in the mismatch bench, took 71.2 minutes and 457 minutes of CPU on 8 cores: 56.9 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (44.5 minutes), and 13.9 minutes for the planted faults. The loop deck at ff took 31.9 minutes there, against 57.5 minutes in the rehearsal of commit d237711, with the same figures to the last digit. The controller's RTL changed between the two and the other runs on the cores differed, and which of these saved the time was not traced. Under 30 minutes the work must come from fewer and shorter transients, which the loop damping (entry 'Loop ringing at a gain of 0.59 a drive period') and a faster divider (pending row ripple_path) would allow. The CI rehearsal of commit 8de5d5c took 68 minutes, of which the three planted faults took 16.0 minutes, most of it the divider fault, which reruns the loopgain bench at every corner. The skew bench would catch that fault in a few minutes, but it is not in the design (entry 'Equal loads on the eight phase lines (second attempt on lock_skew)'), so the divider fault still reads loopgain (pending row divider_fault_bench).
 
 
 Buffer bench at the fast and cold crossing
@@ -297,3 +299,13 @@ Equal loads on the eight phase lines (second attempt on lock_skew)
 ------------------------------------------------------------------
 
 A new skew bench (ck through a copy of the VCO's output stage into keet_div, keet_drive on keet_bridge and the chopper path of keet_cb_core) measured the divider of commit 0539864: the centre segment's drive edges lag its chopper edges by 6.87 ns at tt and 7.88 ns at ff, and the outer segments by 2.5 and 7.0 ns at ff. A redesigned divider launches every phase from a clock edge through a select gate (master while the clock is high, slave while it is low), drives every phase line from an equal 4 um / 2 um inverter, gives p0, p180, p90 and p270 dummy gates so that every line carries one drive pre-inverter and one chopper inverter, feeds the strobe gates from the select nodes, and puts a pre-inverter ahead of each drive inverter, with the logic at 0.5 um and the latches at 4 um. It gives 0.27 ns worst at tt (0.13, 0.11 and 0.27 ns for the three segments) and 4.4 uA for divider and drive. The whole IP from the supply ramp then stopped with 'timestep too small' on node vdd at 5.4 to 5.7 us at ss_1v08_m35C, as in review finding C1, with ramps of 9.8 and 10 us (a short ramp deck through signoff sim). The cause was not found in the time of this attempt, so the divider, the skew bench and its row are not in the design. The 8 um divider stays.
+
+Ripple shift at a gain of 0.3 a drive period (third attempt)
+------------------------------------------------------------
+
+The first attempt on ripple_shift filtered the integrator's output ahead of the hold (entry 'Supply ripple aliased by the hold'), and the second read the shift over windows of 25 drive periods, three ringing cycles (entry 'Ripple shift over whole ringing cycles'). The third lowered the loop's gain per drive period from 0.59 to 0.296 at tt with Cint of 20 pF, for a better damped loop (entry 'Loop ringing at a gain of 0.59 a drive period'), together with the cascoded buffer. In the CI rehearsal of commit 8de5d5c the ripple bench read 0.207, 0.084 and 0.043 percent at tt, ss and ff, against 0.208, 0.095 and 0.117 percent in the CI rehearsal of commit abe57b0. ss and ff now meet 0.1 percent and tt does not. Damping the ringing mode did not remove the shift at tt, so what is left there is not the ringing wander that the window catches at one phase but a shift of the lock under ripple. The suspect is still the 8 um divider's supply-dependent edges (pending row ripple_path), which the divider of the second attempt on lock_skew would replace. The row stays pending with its best figure at tt of 0.207 percent.
+
+Benches off the operating point
+-------------------------------
+
+Review finding D9 asks the loopgain and mismatch benches to take ck through a copy of the VCO's output stage and to hold op and on at the buffer's common-mode reference. The loopgain bench now takes ck through that copy. Holding op and on at the reference through a unity follower of the buffer's internal node reference (a scratch copy of the loopgain deck at tt_1v20_27C, signoff sim) failed its operating point ('Transient op failed, timestep too small'), because the held outputs leave the buffer's common-mode loop with nothing to move. The bench therefore still holds them at 0.82 V, and the mismatch bench still takes ck from a source with 1 ns edges. Both stay on the pending list (bench_operating_point). A held level taken from a first .op of the buffer with its outputs free, set by alterparam before the transient, is the next attempt.
