@@ -145,13 +145,13 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
    * - D1
      - Lock error at ff_1v32_125C is -1.93 percent. The centre segment's drive edges arrive 7.3 ns after its chopper edges, because p0 and p180 carry the seven-finger drive inverter and a strobe NAND while p90 and p270 carry one chopper inverter. The OTA's systematic offset (2.2 mV) drives current into the buffer's differential output resistance of 0.16 to 0.5 MOhm.
      - breaks lock_error_corners
-     - Planned: equal loads on all eight phase lines, cascoded class-A sources in keet_cb for at least 10 MOhm with a fixed common-mode reference, and the OTA sink sized for zero systematic offset.
-     - lock_error_corners (bench lock, -1.547 percent at ff in the CI rehearsal of commit abe57b0, pending); a skew bench and the held and integrator-loaded detector zeros (planned)
+     - Built: cascoded class-A sources in keet_cb with a fixed common-mode reference (cb_output_resistance, 85.7, 42.0 and 51.2 MOhm at tt, ss and ff). Not built: equal loads on the eight phase lines (two attempts, pending row lock_skew) and an OTA sink for zero systematic offset (two attempts, pending row integrator_offset).
+     - lock_error_corners (bench lock): -0.284, -0.147 and -1.061 percent at tt, ss and ff in the CI rehearsal of commit c3bcfc3, met; the skew bench and the held and integrator-loaded detector zeros are not in CI (pending rows lock_skew and integrator_detector_zero)
    * - D2
      - The mismatch bench held op and on with sources, so the OTA's random offset never entered lock_error_sigma. With a 4u/1u input pair the offset sigma is about 2.6 mV (estimate), about 0.48 percent of lock-error sigma.
      - false pass of a binding row
-     - The mismatch bench loads the detector with keet_ota, whose out is reset to the loop's control level for the first drive period. The cascode of D1 is to cut the term (planned).
-     - lock_error_sigma (bench mismatch, 30 samples): 0.352 percent in the CI rehearsal of commit abe57b0, pending
+     - The mismatch bench loads the detector with keet_ota, whose out is reset to the loop's control level for the first drive period. The cascode of D1 cuts the term (built).
+     - lock_error_sigma (bench mismatch, 30 samples): 0.243 percent in the CI rehearsal of commit c3bcfc3, met
    * - D3
      - supply_sensitivity was not run, because the locked row gave no reason for a bench that sets its own supply. The supply deck also started every supply from vctrl = 0.6 V and averaged over 40 to 60 us, before the loop had settled and over less than one ringing cycle.
      - the main figure unmeasured
@@ -160,18 +160,18 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
    * - D4
      - Ripple shift is 1.07 percent at tt. The 8 um divider's edges take 55 to 94 ns, and 25 mV of ripple moves each by 2 to 4 ns, which keeps the loop's ringing mode going. The 20 us window read a phase of that wander.
      - breaks ripple_shift
-     - Windows of 24 drive periods, clean and with ripple, in one run (built). Faster phase edges or a filtered divider supply with the skew fix of D1 (planned).
-     - ripple_shift at every corner in CI (bench ripple): 0.208, 0.095 and 0.117 percent in the CI rehearsal of commit abe57b0, pending
+     - Windows of 24 drive periods, clean and with ripple, in one run (built), and a loop gain of 0.3 a drive period (built). Faster phase edges or a filtered divider supply with the skew fix of D1 (not built, pending row ripple_path).
+     - ripple_shift at every corner in CI (bench ripple): 0.207, 0.084 and 0.043 percent in the CI rehearsal of commit c3bcfc3, pending at tt after three attempts
    * - D5
      - Settling could not be judged on the co-simulated deck, whose drive-period frequency carries 0.34 percent of numerical jitter at reltol 1e-3. The gain per drive period of 0.59 also leaves the sampled loop ringing for about eight drive periods.
      - settling unmeasured
-     - The lock bench runs the whole IP without the controller from a 10 us supply ramp at reltol 1e-4, and the lock-error rows and settling read it. The gain per drive period from a z-domain model of the sampled loop (planned).
-     - settling, lock_error_typical and lock_error_corners (bench lock), with the in-window spread printed: settling 119.3, 167.7 and 77.5 us at tt, ss and ff in the CI rehearsal of commit abe57b0, pending at ss
+     - The lock bench runs the whole IP without the controller from a 10 us supply ramp at reltol 1e-4, and the lock-error rows and settling read it. The gain per drive period from a z-domain model of the sampled loop (doc/loop_dynamics.rst), 0.2 to 0.35 with Cint of 20 pF (built, project row loop_gain).
+     - settling, lock_error_typical and lock_error_corners (bench lock), with the in-window spread printed: settling 87.4, 136.9 and 57.3 us at tt, ss and ff in the CI rehearsal of commit c3bcfc3, met
    * - D6
      - The lock-error rows are judged with the bridge as a lumped view (+1.03 percent centre) while the drawn bridge sits at +0.38 percent extracted.
      - the extracted-core condition unmet
-     - Planned: fewer, longer rhigh units in the same pattern, the layout key in signoff/keet.toml and the lumped view removed.
-     - pending row extracted_loop until then
+     - Built: four rhigh units a segment in the same pattern (extracted centre +0.22 percent). Not built: the layout key in signoff/keet.toml, because the extracted bridge doubled the lock bench's CPU (31.9 against 17.0 minutes at tt).
+     - pending row extracted_loop
    * - D7
      - The bias start-up figure clamps a negative time to zero, so a reference that never starts prints 0 us, a pass.
      - a check that cannot fail
@@ -180,12 +180,12 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
    * - D8
      - The buffer's common-mode sense joins op and on in one pair, so it follows the higher node once they split, and nothing restores the lower one.
      - start-up hazard
-     - Planned: two sense pairs, op and on each against a fixed reference, summed.
-     - lock bench from the supply ramp at every corner
+     - Built: two sense pairs, op and on each against a fixed reference, summed.
+     - lock bench from the supply ramp at every corner (settled at all three in the CI rehearsal of commit c3bcfc3)
    * - D9
      - The open-loop detector benches feed ck with 1 ns edges where the VCO's own take 4 to 18 ns, and hold op and on at 0.82 V where the loop sits at 1.01 V at ff.
      - benches off the operating point
-     - Planned: ck through a copy of the VCO's output stage, op and on at the common-mode reference.
+     - Built in the loopgain bench: ck through a copy of the VCO's output stage. Not built: op and on at the common-mode reference, and the mismatch bench's ck (pending row bench_operating_point).
      - loopgain and mismatch benches
    * - D10
      - The measurement tests passed with the ripple shift doubled and its runs swapped, and with settle_us doubled.

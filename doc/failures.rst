@@ -259,7 +259,7 @@ The kit's rhigh mismatch library draws its sheet-resistance factor as gauss(1, 1
 CI run time
 -----------
 
-The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks. The CI rehearsal of commit abe57b0, with the lock bench, the windowed supply and ripple decks and the integrator in the mismatch bench, took 71.2 minutes and 457 minutes of CPU on 8 cores: 56.9 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (44.5 minutes), and 13.9 minutes for the planted faults. The loop deck at ff took 31.9 minutes there, against 57.5 minutes in the rehearsal of commit d237711, with the same figures to the last digit. The controller's RTL changed between the two and the other runs on the cores differed, and which of these saved the time was not traced. Under 30 minutes the work must come from fewer and shorter transients, which the loop damping (entry 'Loop ringing at a gain of 0.59 a drive period') and a faster divider (pending row ripple_path) would allow. The CI rehearsal of commit 8de5d5c took 68 minutes, of which the three planted faults took 16.0 minutes, most of it the divider fault, which reruns the loopgain bench at every corner. The skew bench would catch that fault in a few minutes, but it is not in the design (entry 'Equal loads on the eight phase lines (second attempt on lock_skew)'), so the divider fault still reads loopgain (pending row divider_fault_bench).
+The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks. The CI rehearsal of commit abe57b0, with the lock bench, the windowed supply and ripple decks and the integrator in the mismatch bench, took 71.2 minutes and 457 minutes of CPU on 8 cores: 56.9 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (44.5 minutes), and 13.9 minutes for the planted faults. The loop deck at ff took 31.9 minutes there, against 57.5 minutes in the rehearsal of commit d237711, with the same figures to the last digit. The controller's RTL changed between the two and the other runs on the cores differed, and which of these saved the time was not traced. Under 30 minutes the work must come from fewer and shorter transients, which the loop damping (entry 'Loop ringing at a gain of 0.59 a drive period') and a faster divider (pending row ripple_path) would allow. The CI rehearsal of commit 8de5d5c took 68 minutes, of which the three planted faults took 16.0 minutes, most of it the divider fault, which reruns the loopgain bench at every corner. The skew bench would catch that fault in a few minutes, but it is not in the design (entry 'Equal loads on the eight phase lines (second attempt on lock_skew)'), so the divider fault still reads loopgain (pending row divider_fault_bench). The CI rehearsal of commit c3bcfc3, with the loop deck at xtrtol 4, took 75.6 minutes and 475 minutes of CPU: 60.8 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (45.2 minutes) and the loop deck at ff took 36.4 minutes, and 14.3 minutes for the planted faults.
 
 
 Buffer bench at the fast and cold crossing
@@ -303,7 +303,7 @@ A new skew bench (ck through a copy of the VCO's output stage into keet_div, kee
 Ripple shift at a gain of 0.3 a drive period (third attempt)
 ------------------------------------------------------------
 
-The first attempt on ripple_shift filtered the integrator's output ahead of the hold (entry 'Supply ripple aliased by the hold'), and the second read the shift over windows of 25 drive periods, three ringing cycles (entry 'Ripple shift over whole ringing cycles'). The third lowered the loop's gain per drive period from 0.59 to 0.296 at tt with Cint of 20 pF, for a better damped loop (entry 'Loop ringing at a gain of 0.59 a drive period'), together with the cascoded buffer. In the CI rehearsal of commit 8de5d5c the ripple bench read 0.207, 0.084 and 0.043 percent at tt, ss and ff, against 0.208, 0.095 and 0.117 percent in the CI rehearsal of commit abe57b0. ss and ff now meet 0.1 percent and tt does not. Damping the ringing mode did not remove the shift at tt, so what is left there is not the ringing wander that the window catches at one phase but a shift of the lock under ripple. The suspect is still the 8 um divider's supply-dependent edges (pending row ripple_path), which the divider of the second attempt on lock_skew would replace. The row stays pending with its best figure at tt of 0.207 percent.
+The first attempt on ripple_shift filtered the integrator's output ahead of the hold (entry 'Supply ripple aliased by the hold'), and the second read the shift over windows of 25 drive periods, three ringing cycles (entry 'Ripple shift over whole ringing cycles'). The third lowered the loop's gain per drive period from 0.59 to 0.296 at tt with Cint of 20 pF, for a better damped loop (entry 'Loop ringing at a gain of 0.59 a drive period'), together with the cascoded buffer. In the CI rehearsal of commit 8de5d5c the ripple bench read 0.207, 0.084 and 0.043 percent at tt, ss and ff, against 0.208, 0.095 and 0.117 percent in the CI rehearsal of commit abe57b0. ss and ff now meet 0.1 percent and tt does not. Damping the ringing mode did not remove the shift at tt, so what is left there is not the ringing wander that the window catches at one phase but a shift of the lock under ripple. The suspect is still the 8 um divider's supply-dependent edges (pending row ripple_path), which the divider of the second attempt on lock_skew would replace. The CI rehearsal of commit c3bcfc3 gave the same three figures. The row stays pending with its best figure at tt of 0.207 percent.
 
 Benches off the operating point
 -------------------------------

@@ -14,7 +14,7 @@ KEET is a resistor-based temperature sensor IP for IHP SG13G2 (sg13_lv devices, 
   +---------------------------------------------------------------------------------------------+
 ```
 
-Every analog block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts. The controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. The whole IP locks from a supply ramp at every corner, and a fast conversion counts within 1 LSB of the VCO edges. The lock error at typical and at ff, the settling at the slow corner, the ripple shift and the lock-error sigma are not met yet, and the table below gives the state of each row.
+Every analog block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts. The controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. The whole IP locks from a supply ramp at every corner, and a fast conversion counts within 1 LSB of the VCO edges. Every row of the specification built so far is met on the schematic with keet_cb extracted, except the ripple shift at typical, and the real-number model is not built yet. The table below gives the state of each row.
 
 ## Quick start
 
@@ -60,24 +60,24 @@ The analog top cell is keet (spice/keet.spice). The controller keet_conv (rtl/ke
 
 ## Results
 
-Every figure below is from the CI rehearsal of commit abe57b0 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which passed in 71.2 minutes. Its `signoff run signoff/keet.toml` ended SIGNOFF OPEN, with 18 of 24 spec items met, every failure on the pending list and all three planted faults caught, and signoff/keet_bridge.toml and signoff/keet_cb.toml ended SIGNOFF PASS. In the benches of the whole IP, keet_cb is simulated extracted from its layout and keet_bridge as its schematic view of one rhigh a half segment (the view column says "schematic, keet_cb extracted"). A pending row gives its best figure here and its cause in the doc/failures.rst entry named in brackets.
+Every figure below is from the CI rehearsal of commit c3bcfc3 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which passed in 75.6 minutes. Its `signoff run signoff/keet.toml` ended SIGNOFF OPEN, with 23 of 25 spec items met, every failure on the pending list and all three planted faults caught, and signoff/keet_bridge.toml and signoff/keet_cb.toml ended SIGNOFF PASS. In the benches of the whole IP, keet_cb is simulated extracted from its layout and keet_bridge as its schematic view of one rhigh a half segment (the view column says "schematic, keet_cb extracted"). A pending row gives its best figure here and its cause in the doc/failures.rst entry named in brackets.
 
 | row | bench | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state | view |
 |---|---|---|---|---|---|---|---|
-| function_typical | loop | at most 1 LSB | 0 LSB (count 927) |  |  | met | schematic, keet_cb extracted |
-| function_corners | loop | at most 1 LSB | 0 LSB | 0 LSB (count 588) | 0 LSB (count 1703) | met | schematic, keet_cb extracted |
-| lock_error_typical | lock | -0.5 to 0.5 % | -0.519 % |  |  | pending (Typical lock error on the lock bench) | schematic, keet_cb extracted |
-| lock_error_corners | lock | -1.5 to 1.5 % | -0.519 % | -0.183 % | -1.547 % | pending at ff (Lock error grows with the drive frequency) | schematic, keet_cb extracted |
-| lock_error_corners_stretch | lock | -0.5 to 0.5 % | -0.519 % | -0.183 % | -1.547 % | stretch, printed | schematic, keet_cb extracted |
-| settling | lock | at most 150 us | 119.3 us | 167.7 us | 77.5 us | pending at ss (Settling at the slow corner) | schematic, keet_cb extracted |
-| supply_sensitivity | supply | at most 0.25 % | 0.079 % | 0.065 % | 0.197 % | met | schematic, keet_cb extracted |
-| ripple_shift | ripple | at most 0.1 % | 0.208 % | 0.095 % | 0.117 % | pending at tt and ff (Ripple shift over whole ringing cycles) | schematic, keet_cb extracted |
-| supply_current | loop | at most 100 uA | 46.09 uA |  |  | met | schematic, keet_cb extracted |
-| lock_error_sigma | mismatch | at most 0.3 % (30 samples) | 0.352 % |  |  | pending (Lock-error sigma with the integrator in place) | schematic, keet_cb extracted |
+| function_typical | loop | at most 1 LSB | 0 LSB (count 931) |  |  | met | schematic, keet_cb extracted |
+| function_corners | loop | at most 1 LSB | 0 LSB | 0 LSB | 0 LSB | met | schematic, keet_cb extracted |
+| lock_error_typical | lock | -0.5 to 0.5 % | -0.284 % |  |  | met | schematic, keet_cb extracted |
+| lock_error_corners | lock | -1.5 to 1.5 % | -0.284 % | -0.147 % | -1.061 % | met | schematic, keet_cb extracted |
+| lock_error_corners_stretch | lock | -0.5 to 0.5 % | -0.284 % | -0.147 % | -1.061 % | stretch, printed, missed at ff | schematic, keet_cb extracted |
+| settling | lock | at most 150 us | 87.4 us | 136.9 us | 57.3 us | met | schematic, keet_cb extracted |
+| supply_sensitivity | supply | at most 0.25 % | 0.119 % | 0.165 % | 0.212 % | met | schematic, keet_cb extracted |
+| ripple_shift | ripple | at most 0.1 % | 0.207 % | 0.084 % | 0.043 % | pending at tt after three attempts (Ripple shift at a gain of 0.3 a drive period (third attempt)) | schematic, keet_cb extracted |
+| supply_current | loop | at most 100 uA | 45.95 uA |  |  | met | schematic, keet_cb extracted |
+| lock_error_sigma | mismatch | at most 0.3 % (30 samples) | 0.243 % |  |  | met | schematic, keet_cb extracted |
 | vco_range_low | vco | at least 10 % (-35 C, 125 C) | 55.0 %, 40.7 % | 56.4 %, 38.4 % | 55.4 %, 43.9 % | met | schematic |
 | vco_range_high | vco | at least 10 % (-35 C, 125 C) | 42.5 %, 46.9 % | 22.7 %, 33.8 % | 51.9 %, 52.7 % | met | schematic |
 | integrator_stability | ota | at least 45 deg | 87.1 deg | 86.3 deg | 89.2 deg | met | schematic |
-| buffer_stability | cb | at least 45 deg | 56.7 deg | 58.1 deg | 58.4 deg | met | schematic |
+| buffer_stability | cb | at least 45 deg | 60.6 deg | 61.7 deg | 61.8 deg | met | schematic |
 | bias_startup | bias | at most 10 us (1 us, 1 ms ramp) | 0.109 us, 0 us | 0.311 us, 0 us | 0.015 us, 0 us | met | schematic |
 | model_agreement | model | at most 0.5 % | not built |  |  | pending, not built | model |
 | fine_spread_stretch | model | at most 2 LSB | not built |  |  | stretch, not built | model |
@@ -86,14 +86,15 @@ Every figure below is from the CI rehearsal of commit abe57b0 (`bash .ci/run` on
 | flow_violations | flow | 0 | 0 |  |  | met | routed layout |
 | flow_setup_slack | flow | at least 0 ns | +9.649 ns |  |  | met | routed layout |
 | flow_hold_slack | flow | at least 0 ns | +0.099 ns |  |  | met | routed layout |
-| bridge_centre (project) | bridge | -2 to 2 % | +1.03 % |  |  | met | schematic |
+| bridge_centre (project) | bridge | -2 to 2 % | +1.03 % |  |  | met | schematic (lumped view) |
 | bias_current (project) | bias | at least 0.4 uA | 1.433 uA | 0.822 uA | 3.096 uA | met | schematic |
-| detector_sign (project) | loopgain | above 0 uA | 1.082 uA | 0.679 uA | 1.996 uA | met | schematic, keet_cb extracted |
-| loop_gain (project) | loopgain | 0.3 to 1.0 | 0.592 | 0.572 | 0.553 | met | schematic, keet_cb extracted |
-| bridge_centre_extracted (keet_bridge) | bridge | -2 to 2 % | +0.38 % |  |  | met | extracted |
+| detector_sign (project) | loopgain | above 0 uA | 1.090 uA | 0.679 uA | 2.003 uA | met | schematic, keet_cb extracted |
+| loop_gain (project) | loopgain | 0.2 to 0.35 | 0.298 | 0.286 | 0.277 | met | schematic, keet_cb extracted |
+| cb_output_resistance (project) | cb | at least 10 MOhm | 85.7 MOhm | 42.0 MOhm | 51.2 MOhm | met | schematic |
+| bridge_centre_extracted (keet_bridge) | bridge | -2 to 2 % | +0.22 % |  |  | met | extracted |
 | cb_input_resistance (keet_cb) | cb_drawn | at most 0.2 % of its segment | 0.095 % | 0.108 % | 0.082 % | met | extracted |
 
-The block benches also ran once at six crossings of MOS and passive corners, outside CI (make crossings on commit 157f101, doc/crossings.rst), and all 48 row verdicts there are met. At ff_wcs_1v32_m35C the cb bench's integrator load sits at its rail, which is listed (doc/failures.rst, 'Buffer bench at the fast and cold crossing'). The flow and logic rows stand at one corner, because their benches run with no SPICE corner (the flow times its own slow and fast Liberty corners). The commits after abe57b0 change the mismatch bench, which now ramps its supply from 0 V so that no sample falls back to ngspice's transient operating point, the controller's testbench (one wait task for done and the gate), the logging of the crossing runs and the documents. With the new mismatch bench, signoff sim of commit 60b5c97 gave a lock-error sigma of 0.355 percent over the same 30 samples, still pending. A second CI rehearsal, on a clean clone of commit ee4f3d6 with an empty HOME, passed in 64.8 minutes (408 minutes of CPU), with SIGNOFF OPEN on 18 of 24 spec items, every other figure of the table the same, lock_error_sigma at 0.355 percent and all three faults caught. The commits after ee4f3d6 change only documents and the text of two pending rows. The testbench gave 0 failures, and 10 with the planted logic fault applied to a copy (make logic).
+The ripple shift misses at typical after three attempts, and the skew between each segment's drive and chopper edges, the drawn bridge in the loop benches and the trim of the outer segments are still open (signoff/pending). The block benches ran at six crossings of MOS and passive corners outside CI on commit 157f101, before the cascoded buffer, the redrawn bridge and the 20 pF Cint (make crossings, doc/crossings.rst), and have not been run again (pending row crossings). The flow and logic rows stand at one corner, because their benches run with no SPICE corner (the flow times its own slow and fast Liberty corners). The testbench gave 0 failures, and 10 with the planted logic fault applied to a copy (make logic, run earlier on the same RTL). The z-domain model of the sampled loop that sets the gain per drive period is in doc/loop_dynamics.rst.
 
 ## Blocks
 
@@ -104,7 +105,7 @@ The block benches also ran once at six crossings of MOS and passive corners, out
 | keet_div | spice/keet_div.spice | loopgain, mismatch | | loop_gain (through the detector) |
 | keet_drive | spice/keet_drive.spice | bridge | | bridge_centre |
 | keet_bridge | spice/keet_bridge.spice, and spice/keet_bridge_lumped.spice for the loop benches | bridge | layout/keet_bridge.tcl | bridge_centre, bridge_centre_extracted |
-| keet_cb | spice/keet_cb.spice | cb, cb_drawn, loopgain | layout/keet_cb.tcl | buffer_stability, cb_input_resistance, detector_sign |
+| keet_cb | spice/keet_cb.spice | cb, cb_drawn, loopgain | layout/keet_cb.tcl | buffer_stability, cb_input_resistance, cb_output_resistance, detector_sign |
 | keet_ota | spice/keet_ota.spice | ota | | integrator_stability |
 | keet (top) | spice/keet.spice | lock, loop, supply, ripple, mismatch | | lock_error_typical, lock_error_corners, settling, supply_sensitivity, ripple_shift, supply_current, function_typical, function_corners, lock_error_sigma |
 | keet_conv | rtl/keet_conv.sv | logic, flow, loop | flow/ | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack |
@@ -121,39 +122,36 @@ The benches are plain ngspice decks in bench/, and a post step in measure/ measu
 | ripple | the whole IP on a clean supply, then with 50 mV peak-to-peak 10 MHz square ripple with 1 ns edges, each part with a window of 25 drive periods. shift_pct is the shift of the rippled window against the clean one |
 | mismatch | divider, drive, bridge, buffer and integrator with ck from a source at 4 f0 and 0.5 percent above, one mismatch sample a run. The integrator's drift from drive period 3 to 7 gives the frequency where the detector loaded by keet_ota crosses zero |
 | vco | the VCO at vctrl = 0.3 V and vdd - 0.3 V against 4 f0 from .ac, at -35 and 125 C |
-| loopgain | detector gain and sign with ck from a source, the VCO gain at the lock point, and the gain per drive period |
-| ota, cb | the integrator loop and the buffer's local and common-mode loops by Tian's method, with the operating point printed, and the buffer's input resistance at 236 kHz |
+| loopgain | detector gain and sign with ck from a source through a copy of the VCO's output stage, the VCO gain at the lock point, and the gain per drive period |
+| ota, cb | the integrator loop and the buffer's local and common-mode loops by Tian's method, with the operating point printed, the buffer's input resistance at 236 kHz, its differential output resistance at 10 Hz with the clocks parked (rout_mohm), and the integrator's systematic offset (offset_mv) |
 | bias | reference start-up after ramps of 1 us and 1 ms, and the reference current at the end |
 | bridge | .ac zero-phase frequency of the bridge with its drive against 236 kHz |
 | logic, flow | the controller's Icarus testbench and its OpenROAD flow, command benches with no corners |
 
 ### Run times
 
-The minutes below are the wall time of each run in the CI rehearsal of commit abe57b0, from its deck to the end of its post step, with up to eight runs sharing the 8 cores. The whole `bash .ci/run` took 71.2 minutes and 457 minutes of CPU (user and system time of every process). Of that, `signoff run signoff/keet.toml` took 56.9 minutes for the spec rows and 13.9 minutes for the three planted faults, which rerun their rows at every corner, and the two drawn blocks took less than a minute together. On a machine with fewer cores the total grows towards the CPU time divided by the cores, and the longest runs (supply at ss, loop at ff) set the floor.
+The minutes below are the wall time of each run in the CI rehearsal of commit c3bcfc3, from its deck to the end of its post step, with up to eight runs sharing the 8 cores. The whole `bash .ci/run` took 75.6 minutes and 475 minutes of CPU (user and system time of the machine over the run, which ran nothing else). Of that, `signoff run signoff/keet.toml` took 60.8 minutes for the spec rows and 14.3 minutes for the three planted faults, which rerun their rows at every corner, and the two drawn blocks took less than a minute together. On a machine with fewer cores the total grows towards the CPU time divided by the cores, and the longest runs (supply at ss, ripple at ss, loop at ff) set the floor.
 
 | bench | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C |
 |---|---|---|---|
-| supply | 37.3 | 44.5 | 29.0 |
-| ripple | 31.3 | 35.1 | 22.6 |
-| loop | 19.5 | 13.4 | 31.9 |
-| lock | 19.4 | 16.3 | 24.9 |
-| mismatch (30 samples, about 2.1 each) | 63.0 in all | | |
-| loopgain | 6.4 | 5.8 | 7.2 |
-| vco (-35 C and 125 C) | 5.0 | 3.6 | 7.0 |
-| ota, cb, bias, bridge | under 0.5 each | under 0.5 each | under 0.5 each |
-| flow, logic (no corner) | 1.7 and about 1.2 | | |
-
-The lock deck took 3.8 s of wall time per simulated microsecond at tt, 2.6 s at ss and 5.8 s at ff there. The loop deck, at reltol 1e-3 with the co-simulated controller, took 1.07 s at tt and 1.76 s at ff over its 1.09 ms.
+| supply | 37.8 | 45.2 | 29.0 |
+| ripple | 31.0 | 38.3 | 23.1 |
+| loop | 22.8 | 15.6 | 36.4 |
+| lock | 19.4 | 16.1 | 24.3 |
+| mismatch (30 samples, eight at a time) | 26.8 from the first start to the last end | | |
+| loopgain | 7.9 | 7.3 | 9.0 |
+| vco, ota, cb, bias, bridge | under 8 each | under 8 each | under 8 each |
+| flow, logic (no corner) | about 2 and 1 | | |
 
 ## Supply current
 
-The loop bench measures the whole analog IP's mean supply current once locked: 46.09 uA at tt_1v20_27C (27.53 uA at ss_1v08_m35C and 108.74 uA at ff_1v32_125C, where no row applies). The controller's power comes from the flow's report on its routed layout at typical (1.2 V, 25 C) with OpenSTA's default activity, an estimate: 4.88 uA at the typical lock of 944 kHz. The two add up to 51.0 uA of the 100 uA row, against 61 uA in the budget.
+The loop bench measures the whole analog IP's mean supply current once locked: 45.95 uA at tt_1v20_27C (27.55 uA at ss_1v08_m35C and 109.13 uA at ff_1v32_125C, where no row applies), in the CI rehearsal of commit c3bcfc3. The controller's power comes from the flow's report on its routed layout at typical (1.2 V, 25 C) with OpenSTA's default activity, an estimate: 4.88 uA at the typical lock of 944 kHz. The two add up to 50.8 uA of the 100 uA row, against 61 uA in the budget.
 
 | block | budget at 1.2 V, 27 C | measured or estimated |
 |---|---|---|
-| bias, VCO, divider and drive, bridge, buffer, integrator | 56 uA | 46.09 uA together (bench loop) |
+| bias, VCO, divider and drive, bridge, buffer, integrator | 56 uA | 45.95 uA together (bench loop) |
 | controller | 5 uA | 4.88 uA (flow power report, default activity) |
-| total | 61 uA of 100 | 50.97 uA |
+| total | 61 uA of 100 | 50.83 uA |
 
 ## Conversion controller
 
@@ -205,28 +203,33 @@ The kit has slow Liberty only at 125 C, so no slow and cold corner is timed.
 
 ![keet_bridge](doc/keet_bridge.png)
 
-keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim generators, and `make layout` writes build/layout/keet_bridge.gds. The 152 rhigh units of 0.9 um by 19.66 um lie in two rows of 76 with a dummy at each end, tied to vss with the substrate. Each segment has half its units in each row, and row B is row A turned by 180 degrees, so every segment has its centroid on the centre of the block. Each half segment sits in an n-well of its own, tapped on its outer side and tied to the segment's port, so the body capacitance of the units goes to the drive or buffer port instead of the substrate. The four 5 pF capacitors form a 2 x 2 array below, with the positive series capacitor top right and its shunt bottom left, and the negative pair on the other diagonal. Ports are labelled on Metal1 at the top edge (vss on the left substrate strip). Magic writes rhigh without nSD and EXTBlock, so layout/keet_bridge_implants.py adds both over the rhigh rows.
+keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim generators, and `make layout` writes build/layout/keet_bridge.gds. The 48 rhigh units, 0.9 um wide, lie in two rows of 24 with a dummy at each end, tied to vss with the substrate. Each segment has four units, two in each row, 69.08 um long in the outer segments and 49.31 um in the middle ones, so that each length holds its share of 5:7:5 with the unit's two heads. The halves lie as ip1 ip3 ip2 dp1 dp2 dp3 from the left edge to the centre, so that drive and detector wells meet only where dp1 faces ip2 (doc/failures.rst, 'Bridge redrawn with four units a segment'). Each segment has half its units in each row, and row B is row A turned by 180 degrees, so every segment has its centroid on the centre of the block. Each half segment sits in an n-well of its own, tapped on its outer side and tied to the segment's port, so the body capacitance of the units goes to the drive or buffer port instead of the substrate. The four 5 pF capacitors form a 2 x 2 array below, with the positive series capacitor top right and its shunt bottom left, and the negative pair on the other diagonal. Ports are labelled on Metal1 at the top edge (vss on the left substrate strip). Magic writes rhigh without nSD and EXTBlock, so layout/keet_bridge_implants.py adds both over the rhigh rows.
 
-| figure (signoff run signoff/keet_bridge.toml in the CI rehearsal of commit abe57b0, extracted layout) | value |
+| figure (signoff run signoff/keet_bridge.toml in the CI rehearsal of commit c3bcfc3, extracted layout) | value |
 |---|---|
 | DRC (kit deck) | no violation |
-| LVS | 156 devices and 13 ports match |
-| area | 27,832 um2 (148.42 um by 187.52 um) |
-| rhigh devices | 152 in the schematic, 156 extracted (with the 4 dummies) |
-| typical centre, extracted | +0.38 % (at least -2 and at most 2), met |
+| LVS | 52 devices and 13 ports match |
+| area | 36,872 um2 |
+| rhigh devices | 48 units and 4 dummies |
+| typical centre, extracted | +0.22 % (at least -2 and at most 2), met |
+| planted fault (a detector input on the top node) | caught by LVS |
+
+The loop benches still simulate the lumped view, spice/keet_bridge_lumped.spice, because with the drawn bridge extracted the lock bench took 31.9 against 17.0 minutes at tt (pending row extracted_loop).
 
 ## Current buffer layout
 
 ![keet_cb](doc/keet_cb.png)
 
-keet_cb is drawn by layout/keet_cb.tcl from the kit's MOS generators, and `make layout` writes build/layout/keet_cb.gds. The six slices lie in one row in the order p1 n2 p3 | n3 p2 n1, so that each pair of a positive and a negative slice is mirrored about the row's centre and all three pairs share one centroid. Each slice has its two commutator gates beside it, and the common-mode loop and the six chopper inverters sit at the left end. The six chopper lines are full-width Metal3 tracks of equal length, shielded by vss on both sides. signoff/keet_cb.toml judges the drawn cell alone, and signoff/keet.toml simulates it extracted wherever a bench instantiates keet_cb whole. The cb bench opens the slices' local loops, so it instantiates their schematic subcircuits from spice/keet_cb.spice.
+keet_cb is drawn by layout/keet_cb.tcl from the kit's MOS generators, and `make layout` writes build/layout/keet_cb.gds. The six slices lie in one row in the order p1 n2 p3 | n3 p2 n1, so that each pair of a positive and a negative slice is mirrored about the row's centre and all three pairs share one centroid. Each slice has its two commutator gates and the PMOS cascodes of its class-A sources beside it, and the common-mode loop (the reference, the two sense pairs and the cascode-gate bias) and the six chopper inverters sit at the left end. The six chopper lines are full-width Metal3 tracks of equal length, shielded by vss on both sides. signoff/keet_cb.toml judges the drawn cell alone, and signoff/keet.toml simulates it extracted wherever a bench instantiates keet_cb whole. The cb bench opens the slices' local loops, so it instantiates their schematic subcircuits from spice/keet_cb.spice.
 
-| figure (signoff run signoff/keet_cb.toml in the CI rehearsal of commit abe57b0, extracted layout) | value |
+| figure (signoff run signoff/keet_cb.toml in the CI rehearsal of commit c3bcfc3, extracted layout) | value |
 |---|---|
 | DRC (kit deck) | no violation |
-| LVS | 73 devices and 18 ports match |
-| area | 3,182 um2 (105.2 um by 30.25 um) |
-| input resistance, extracted (share of its segment, at most 0.2 %) | 0.095 % tt, 0.108 % ss, 0.082 % ff |
+| LVS | 85 devices and 18 ports match |
+| area | 3,588 um2 |
+| input resistance, extracted (share of its segment, at most 0.2 %) | 0.103 % tt, 0.106 % ss, 0.093 % ff |
+
+keet_cb has no planted layout fault of its own.
 
 The cb_drawn bench loads the buffer with its integrator, closed at DC by 10 MOhm across Cint so that it stays in its linear range (doc/failures.rst, 'Current buffer bench with its integrator at a rail').
 
