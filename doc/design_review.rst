@@ -145,7 +145,7 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
    * - D1
      - Lock error at ff_1v32_125C is -1.93 percent. The centre segment's drive edges arrive 7.3 ns after its chopper edges, because p0 and p180 carry the seven-finger drive inverter and a strobe NAND while p90 and p270 carry one chopper inverter. The OTA's systematic offset (2.2 mV) drives current into the buffer's differential output resistance of 0.16 to 0.5 MOhm.
      - breaks lock_error_corners
-     - Built: cascoded class-A sources in keet_cb with a fixed common-mode reference (cb_output_resistance, 85.7, 42.0 and 51.2 MOhm at tt, ss and ff). Not built: equal loads on the eight phase lines (two attempts, pending row lock_skew) and an OTA sink for zero systematic offset (two attempts, pending row integrator_offset).
+     - Built: cascoded class-A sources in keet_cb with a fixed common-mode reference (cb_output_resistance, 85.7, 42.0 and 51.2 MOhm at tt, ss and ff, bench cb in the CI rehearsal of commit c3bcfc3). Not built: equal loads on the eight phase lines (two attempts, pending row lock_skew) and an OTA sink for zero systematic offset (two attempts, pending row integrator_offset).
      - lock_error_corners (bench lock): -0.284, -0.147 and -1.061 percent at tt, ss and ff in the CI rehearsal of commit c3bcfc3, met; the skew bench and the held and integrator-loaded detector zeros are not in CI (pending rows lock_skew and integrator_detector_zero)
    * - D2
      - The mismatch bench held op and on with sources, so the OTA's random offset never entered lock_error_sigma. With a 4u/1u input pair the offset sigma is about 2.6 mV (estimate), about 0.48 percent of lock-error sigma.
@@ -170,7 +170,7 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
    * - D6
      - The lock-error rows are judged with the bridge as a lumped view (+1.03 percent centre) while the drawn bridge sits at +0.38 percent extracted.
      - the extracted-core condition unmet
-     - Built: four rhigh units a segment in the same pattern (extracted centre +0.22 percent). Not built: the layout key in signoff/keet.toml, because the extracted bridge doubled the lock bench's CPU (31.9 against 17.0 minutes at tt).
+     - Built: four rhigh units a segment in the same pattern (extracted centre +0.22 percent). Not built: the layout key in signoff/keet.toml, because the extracted bridge doubled the lock bench's CPU (31.9 against 17.0 minutes at tt, signoff sim of bench lock, doc/failures.rst, 'Bridge redrawn with four units a segment').
      - pending row extracted_loop
    * - D7
      - The bias start-up figure clamps a negative time to zero, so a reference that never starts prints 0 us, a pass.
