@@ -92,7 +92,7 @@ Every figure below is from the CI rehearsal of commit c3bcfc3 (`bash .ci/run` on
 | loop_gain (project) | loopgain | 0.2 to 0.35 | 0.298 | 0.286 | 0.277 | met | schematic, keet_cb extracted |
 | cb_output_resistance (project) | cb | at least 10 MOhm | 85.7 MOhm | 42.0 MOhm | 51.2 MOhm | met | schematic |
 | bridge_centre_extracted (keet_bridge) | bridge | -2 to 2 % | +0.22 % |  |  | met | extracted |
-| cb_input_resistance (keet_cb) | cb_drawn | at most 0.2 % of its segment | 0.095 % | 0.108 % | 0.082 % | met | extracted |
+| cb_input_resistance (keet_cb) | cb_drawn | at most 0.2 % of its segment | 0.103 % | 0.106 % | 0.093 % | met | extracted |
 
 The ripple shift misses at typical after three attempts, and the skew between each segment's drive and chopper edges, the drawn bridge in the loop benches and the trim of the outer segments are still open (signoff/pending). The block benches ran at six crossings of MOS and passive corners outside CI on commit 157f101, before the cascoded buffer, the redrawn bridge and the 20 pF Cint (make crossings, doc/crossings.rst), and have not been run again (pending row crossings). The flow and logic rows stand at one corner, because their benches run with no SPICE corner (the flow times its own slow and fast Liberty corners). The testbench gave 0 failures, and 10 with the planted logic fault applied to a copy (make logic, run earlier on the same RTL). The z-domain model of the sampled loop that sets the gain per drive period is in doc/loop_dynamics.rst.
 
