@@ -49,7 +49,8 @@ set num_threads=1
 * which costs this deck 2.3 times the CPU. At 7 the longer steps let a Newton iterate
 * run away on a ck edge, and the deck stopped at tt and ss. 5 ran through at every
 * corner until the buffer was cascoded and Cint doubled, and then stopped at tt at
-* 233.3 us; 4 runs through at tt (doc/failures.rst, 'trtol lowered by the co-simulation').
+* 233.3 us; 4 runs through at tt, ss and ff (doc/failures.rst, 'trtol lowered by the
+* co-simulation').
 set xtrtol=4
 save v(ck) v(rtc) v(gate) i(vsup) v(vctrl) v(xdut.xota.out)
 + i(v.xreference.vp1) i(v.xreference.vp2) i(v.xreference.vp3)

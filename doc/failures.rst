@@ -130,7 +130,7 @@ Over the same 150 us at xtrtol 7, the option itl4 30, abstol 1e-10, vntol 1e-5, 
 
 Longer steps bring the runaway Newton iterates back. With xtrtol 7 the whole deck stopped with 'timestep too small' at 772 us at tt_1v20_27C and at 336.5 us at ss_1v08_m35C, and ran through at ff_1v32_125C (66.5 minutes). The clamp in watch mode (the clamp library, which only logs in that mode) showed the divider's two clock lines at 3.3 V and -9.0 V in the first iterate of the step at ss where the run stopped. With xtrtol 15 the deck stopped at 284 us at tt. With xtrtol 4 the ss deck ran through (40.5 minutes), and with xtrtol 5 the tt deck ran through (49.5 minutes, count 927, count error 0 LSB, lock error -0.483 percent). The runs with xtrtol 3 and 4 at tt were ended without a stop at 740 and 854 us to free the cores. All of these are scratch copies of the deck outside signoff, seven or eight at a time on the 8 cores. The loop deck now sets xtrtol 5. In signoff sim it ran through at all three corners (42.8, 28.1 and 55.6 minutes), and in the CI rehearsal of commit d237711 in 32.9, 21.1 and 57.5 minutes, under the bench's limit of 95 minutes in signoff/keet.toml. A run that stops is still possible at a corner or after a change of the circuit, because each stop is a single runaway iterate, and the stops reproduce exactly for one deck.
 
-With the cascoded buffer and Cint of 20 pF, the CI rehearsal of commit 8de5d5c stopped the loop deck at tt_1v20_27C at 233.279 us ('timestep too small', with a step of 2.5e-20 s), while ss and ff ran through, so function_typical, function_corners and supply_current had no value. signoff sim of the same deck at tt ran through with xtrtol 4 (21.1 minutes) and with xtrtol 3 (25.5 minutes), two runs sharing the cores. The deck now sets xtrtol 4, which had also run through at ss before. With xtrtol 4 the tt run gave count 931, 0 LSB and 45.95 uA, and with xtrtol 3 count 929, 0 LSB and 45.82 uA.
+With the cascoded buffer and Cint of 20 pF, the CI rehearsal of commit 8de5d5c stopped the loop deck at tt_1v20_27C at 233.279 us ('timestep too small', with a step of 2.5e-20 s), while ss and ff ran through, so function_typical, function_corners and supply_current had no value. signoff sim of the same deck at tt ran through with xtrtol 4 (21.1 minutes) and with xtrtol 3 (25.5 minutes), two runs sharing the cores. The deck now sets xtrtol 4, which had also run through at ss before. With xtrtol 4 the tt run gave count 931, 0 LSB and 45.95 uA, and with xtrtol 3 count 929, 0 LSB and 45.82 uA. In the CI rehearsal of commit c3bcfc3 the deck at xtrtol 4 ran through at all three corners (22.8, 15.6 and 36.4 minutes).
 
 Over 150 to 400 us at tt the mean frequency at xtrtol 7 was 948.33 kHz. The clean case of the ripple deck (reltol 1e-4, no co-simulation, started near the lock point) settled to 948.81 kHz with trapezoidal and 948.76 kHz with gear integration over 60 to 100 us, so the looser deck reads about 0.05 percent low.
 
@@ -308,4 +308,4 @@ The first attempt on ripple_shift filtered the integrator's output ahead of the 
 Benches off the operating point
 -------------------------------
 
-Review finding D9 asks the loopgain and mismatch benches to take ck through a copy of the VCO's output stage and to hold op and on at the buffer's common-mode reference. The loopgain bench now takes ck through that copy. Holding op and on at the reference through a unity follower of the buffer's internal node reference (a scratch copy of the loopgain deck at tt_1v20_27C, signoff sim) failed its operating point ('Transient op failed, timestep too small'), because the held outputs leave the buffer's common-mode loop with nothing to move. The bench therefore still holds them at 0.82 V, and the mismatch bench still takes ck from a source with 1 ns edges. Both stay on the pending list (bench_operating_point). A held level taken from a first .op of the buffer with its outputs free, set by alterparam before the transient, is the next attempt.
+Review finding D9 asks the loopgain and mismatch benches to take ck through a copy of the VCO's output stage and to hold op and on at the buffer's common-mode reference. The loopgain bench now takes ck through that copy. Holding op and on at the reference through a unity follower of the buffer's internal node reference (a scratch copy of the loopgain deck at tt_1v20_27C, signoff sim) failed its operating point ('Transient op failed, timestep too small'). Why was not traced: the follower ties op and on to a node of the loop that sets them, which is the first suspect. The bench therefore still holds them at 0.82 V, and the mismatch bench still takes ck from a source with 1 ns edges. Both stay on the pending list (bench_operating_point). A held level taken from a first .op of the buffer with its outputs free, set by alterparam before the transient, is the next attempt.
