@@ -140,7 +140,8 @@ The minutes below are the wall time of each run in the CI rehearsal of commit c3
 | lock | 19.4 | 16.1 | 24.3 |
 | mismatch (30 samples, eight at a time) | 26.8 from the first start to the last end | | |
 | loopgain | 7.9 | 7.3 | 9.0 |
-| vco, ota, cb, bias, bridge | under 8 each | under 8 each | under 8 each |
+| vco (-35 C and 125 C, whole minutes from file times) | 2 and 2 | 1 and 1 | 3 and 4 |
+| ota, cb, bias, bridge | not timed in this rehearsal (under 0.5 each in that of commit abe57b0) | | |
 | flow, logic (no corner) | about 2 and 1 | | |
 
 ## Supply current
