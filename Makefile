@@ -9,7 +9,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl logic layout flow flow-png test pytest signoff crossings pending clean
+.PHONY: all rtl logic layout flow flow-png test pytest signoff crossings datasheet-runs datasheet pending clean
 
 all: rtl layout
 
@@ -106,6 +106,31 @@ $(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_bridge.gds $(
 	echo "commit = $(CROSSINGS_COMMIT)" >> $@.part; \
 	grep -E "^$$bench " $@.part || true; \
 	mv $@.part $@
+
+# Lock the whole IP with the drawn blocks extracted at each corner and datasheet
+# temperature, outside CI (about 25 CPU minutes a run at typical)
+DATASHEET_CONFIG := doc/datasheet/keet_extracted.toml
+DATASHEET_CORNERS := tt_1v20_27C ss_1v08_m35C ff_1v32_125C
+DATASHEET_TEMPS := -35,0,27,75,125
+DATASHEET_LOGS := $(foreach corner,$(DATASHEET_CORNERS),$(BUILD)/datasheet/$(corner).log)
+
+datasheet-runs: $(DATASHEET_LOGS)
+
+# Log a failed run too, with the commit that it simulated
+$(BUILD)/datasheet/%.log: $(DATASHEET_CONFIG) $(BUILD)/layout/keet_bridge.gds $(BUILD)/layout/keet_cb.gds
+	@mkdir -p $(dir $@)
+	@echo "datasheet: near_lock at $* and $(DATASHEET_TEMPS) C"; \
+	started=$$(date +%s); \
+	signoff sim $(DATASHEET_CONFIG) near_lock --corner $* --at temp=$(DATASHEET_TEMPS) -j 1 \
+	  --out $(BUILD)/datasheet/$* > $@.part 2>&1; \
+	echo "exit = $$?" >> $@.part; \
+	echo "elapsed_s = $$(( $$(date +%s) - started ))" >> $@.part; \
+	echo "commit = $(shell git rev-parse --short HEAD)" >> $@.part; \
+	mv $@.part $@
+
+# Tabulate the runs into doc/datasheet/temperature.csv and draw the datasheet's plots
+datasheet:
+	$(PYTHON) tools/datasheet.py $(BUILD)/datasheet --out doc/datasheet
 
 clean:
 	rm -rf $(BUILD)

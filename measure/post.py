@@ -1,4 +1,4 @@
-"""Post steps of the lock, loop, supply, ripple and vco benches."""
+"""Post steps of the lock, near-lock, loop, supply, ripple and vco benches."""
 
 import argparse
 import os
@@ -141,6 +141,14 @@ def ripple(folder):
     print(f"shift_pct = {abs(figures.shift_pct(locked['ripple'], locked['clean'])):.4f}")
 
 
+def near_lock(folder):
+    """Locked frequency of the run started near lock, against four times the bridge f0."""
+    f0_khz = zero_phase_khz(folder / "bridge_phase.txt")
+    locked = plateau_frequencies(folder, ("lock",))["lock"]
+    print(f"f0_khz = {f0_khz:.4f}")
+    print(f"error_pct = {figures.shift_pct(locked, 4e3 * f0_khz):.4f}")
+
+
 def vco(folder):
     """VCO frequencies at the ends of the control range against four times the bridge f0."""
     target = 4e3 * zero_phase_khz(folder / "bridge_phase.txt")
@@ -150,7 +158,7 @@ def vco(folder):
     print(f"high_margin_pct = {figures.shift_pct(frequency['high'], target):.3f}")
 
 
-BENCHES = {"lock": lock, "loop": loop, "supply": supply, "ripple": ripple, "vco": vco}
+BENCHES = {"lock": lock, "near_lock": near_lock, "loop": loop, "supply": supply, "ripple": ripple, "vco": vco}
 
 
 def main(argv=None):
