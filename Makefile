@@ -9,7 +9,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl logic layout flow flow-png test pytest signoff crossings datasheet-runs datasheet pending clean
+.PHONY: all rtl logic model-tb layout flow flow-png test pytest signoff crossings datasheet-runs datasheet pending clean
 
 all: rtl layout
 
@@ -22,7 +22,7 @@ $(BUILD)/rtl/keet_conv_cosim.vvp: rtl/keet_conv.sv rtl/keet_conv_cosim.sv
 
 # Run the controller's testbench, in the run folder under signoff
 LOGIC_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/logic)
-LOGIC_SOURCES := rtl/keet_conv.sv bench/keet_conv_tb.sv
+LOGIC_SOURCES := rtl/keet_conv.sv rtl/keet_model.sv bench/keet_conv_tb.sv
 
 # A bench with failures still exits 0 so that its figures are judged. Only a run
 # that does not reach both figure lines exits non-zero.
@@ -34,6 +34,14 @@ logic:
 	  test $$status -eq 0 && \
 	  grep -q '^reset_unknowns = [0-9][0-9]*$$' $(LOGIC_DIR)/keet_conv_tb.log && \
 	  grep -q '^failures = [0-9][0-9]*$$' $(LOGIC_DIR)/keet_conv_tb.log
+
+# Run the loop model's own testbench on a parameter file
+MODEL_PARAMS ?= bench/keet_model_tt.params
+MODEL_DIR ?= $(BUILD)/model
+model-tb:
+	@mkdir -p $(MODEL_DIR)
+	$(IVERILOG) -g2012 -Wall -o $(MODEL_DIR)/keet_model_tb.vvp -s keet_model_tb rtl/keet_conv.sv rtl/keet_model.sv bench/keet_model_tb.sv
+	$(VVP) -n $(MODEL_DIR)/keet_model_tb.vvp +params=$(MODEL_PARAMS)
 
 # Draw the bridge and the current buffer from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -112,7 +120,8 @@ $(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_bridge.gds $(
 DATASHEET_CONFIG := doc/datasheet/keet_extracted.toml
 DATASHEET_CORNERS := tt_1v20_27C ss_1v08_m35C ff_1v32_125C
 DATASHEET_TEMPS := -35,0,27,75,125
-DATASHEET_LOGS := $(foreach corner,$(DATASHEET_CORNERS),$(BUILD)/datasheet/$(corner).log)
+DATASHEET_LOGS := $(foreach corner,$(DATASHEET_CORNERS),$(BUILD)/datasheet/$(corner).log) \
+  $(BUILD)/datasheet/lock/tt_1v20_27C.log
 
 datasheet-runs: $(DATASHEET_LOGS)
 
@@ -123,6 +132,17 @@ $(BUILD)/datasheet/%.log: $(DATASHEET_CONFIG) $(BUILD)/layout/keet_bridge.gds $(
 	started=$$(date +%s); \
 	signoff sim $(DATASHEET_CONFIG) near_lock --corner $* --at temp=$(DATASHEET_TEMPS) -j 1 \
 	  --out $(BUILD)/datasheet/$* > $@.part 2>&1; \
+	echo "exit = $$?" >> $@.part; \
+	echo "elapsed_s = $$(( $$(date +%s) - started ))" >> $@.part; \
+	echo "commit = $(shell git rev-parse --short HEAD)" >> $@.part; \
+	mv $@.part $@
+
+# Lock from the supply ramp at typical, for the lock transient
+$(BUILD)/datasheet/lock/%.log: $(DATASHEET_CONFIG) $(BUILD)/layout/keet_bridge.gds $(BUILD)/layout/keet_cb.gds
+	@mkdir -p $(dir $@)
+	@echo "datasheet: lock at $*"; \
+	started=$$(date +%s); \
+	signoff sim $(DATASHEET_CONFIG) lock --corner $* -j 1 --out $(BUILD)/datasheet/lock/$* > $@.part 2>&1; \
 	echo "exit = $$?" >> $@.part; \
 	echo "elapsed_s = $$(( $$(date +%s) - started ))" >> $@.part; \
 	echo "commit = $(shell git rev-parse --short HEAD)" >> $@.part; \

@@ -7,7 +7,7 @@ module keet_conv_tb;
   localparam realtime HostHalf = 156.85;
   localparam logic [19:0] FullScale = '1;
 
-  logic        clk = 1'b0;
+  logic        clk;
   logic        rtc = 1'b0;
   logic        host = 1'b0;
   logic        rst_n;
@@ -16,8 +16,8 @@ module keet_conv_tb;
   logic [19:0] count;
   logic        done;
 
-  realtime     clk_half = 530.2235;
   bit          clocks_running = 1'b0;
+  real         typical_lock_hz;
   bit          reset_seen = 1'b0;
   logic [1:0]  done_sync = '0;
   logic        done_host;
@@ -25,6 +25,12 @@ module keet_conv_tb;
   int          failures = 0;
   int          reset_unknowns = 0;
   int          worst_error = 0;
+
+  // The model's ck stays low until the clocks run.
+  keet_model model (
+      .enable(clocks_running),
+      .ck    (clk)
+  );
 
   keet_conv dut (
       .clk  (clk),
@@ -36,12 +42,7 @@ module keet_conv_tb;
       .done (done)
   );
 
-  // drive the clocks
-  always begin
-    wait (clocks_running);
-    #(clk_half) clk = ~clk;
-  end
-
+  // drive the rtc and host clocks
   initial begin
     wait (clocks_running);
     forever #(RtcHalf) rtc = ~rtc;
@@ -211,7 +212,7 @@ module keet_conv_tb;
     end
 
     $display("case %s: clk %.3f kHz, fine %0d, count %0d, VCO edges between the rtc edges %0d, rtc periods %0d, %s",
-             name, 1e6 / (2.0 * clk_half), fine_value, result, reference, close_rises - open_rises,
+             name, clk_khz(), fine_value, result, reference, close_rises - open_rises,
              failures == failures_before ? "pass" : "FAIL");
   endtask
 
@@ -239,12 +240,28 @@ module keet_conv_tb;
     check_reset("after the reset during the gate");
 
     $display("case %s: clk %.3f kHz, fine %0d, reset 10 rtc periods into the gate, %s",
-             name, 1e6 / (2.0 * clk_half), fine_value, failures == failures_before ? "pass" : "FAIL");
+             name, clk_khz(), fine_value, failures == failures_before ? "pass" : "FAIL");
     convert({name, "_after"}, fine_value, 1, -1);
   endtask
 
-  task automatic set_clock(input real khz);
-    clk_half = 1e6 / (2.0 * khz);
+  function automatic real clk_khz();
+    return model.fck_hz / 1e3;
+  endfunction
+
+  // Lock the model at another ck frequency. The model scales f0, the detector zero,
+  // the detector gain and the VCO curve together at its next drive period, so the
+  // loop locks at the same vctrl with the same gain per drive period.
+  task automatic lock_at(input real khz);
+    model.scale_frequency(khz * 1e3 / (4.0 * model.detector_zero_hz));
+    wait_locked(20);
+  endtask
+
+  task automatic wait_locked(input int periods);
+    real error;
+    repeat (4 * periods) @(posedge clk);
+    error = model.fck_hz / (4.0 * model.detector_zero_hz) - 1.0;
+    if (error > 5e-4 || error < -5e-4)
+      fail($sformatf("model at %.3f kHz, %.4f %% off its lock", clk_khz(), 100.0 * error));
   endtask
 
   initial begin
@@ -269,42 +286,48 @@ module keet_conv_tb;
     $display("case reset_release: reset unknown bits %0d, %s", reset_unknowns,
              failures == failures_before ? "pass" : "FAIL");
 
+    // let the model lock from vstart at its typical parameters
+    failures_before = failures;
+    typical_lock_hz = 4.0 * model.detector_zero_hz;
+    wait_locked(50);
+    $display("case model_lock: clk %.3f kHz, detector zero x 4 %.3f kHz, %s", clk_khz(),
+             typical_lock_hz / 1e3, failures == failures_before ? "pass" : "FAIL");
+
     // convert with the fast gate at three VCO frequencies
-    set_clock(943.157);
-    convert("fast_943k", 1'b0, 1, -1);
-    set_clock(536.021);
+    convert("fast_typical", 1'b0, 1, -1);
+    lock_at(536.021);
     convert("fast_536k", 1'b0, 1, -1);
-    set_clock(2701.33);
+    lock_at(2701.33);
     convert("fast_2700k", 1'b0, 1, -1);
 
     // convert with the fine gate
-    set_clock(943.157);
-    convert("fine_943k", 1'b1, 1, -1);
+    lock_at(typical_lock_hz / 1e3);
+    convert("fine_typical", 1'b1, 1, -1);
 
     // hold start across and past a conversion
-    set_clock(536.021);
+    lock_at(536.021);
     convert("start_held", 1'b0, 100, -1);
 
     // raise start again as soon as done falls
-    set_clock(2701.33);
+    lock_at(2701.33);
     convert("back_to_back_1", 1'b0, 0, -1);
     convert("back_to_back_2", 1'b1, 0, -1);
     convert("back_to_back_3", 1'b0, 0, -1);
 
     // change fine during the gate
-    set_clock(943.157);
+    lock_at(typical_lock_hz / 1e3);
     convert("fine_rises_in_fast_gate", 1'b0, 1, 5);
-    set_clock(2701.33);
+    lock_at(2701.33);
     convert("fine_falls_in_fine_gate", 1'b1, 1, 100);
 
     // reset during a gate
-    set_clock(943.157);
+    lock_at(typical_lock_hz / 1e3);
     reset_in_gate("reset_in_fast_gate", 1'b0);
-    set_clock(1712.9);
+    lock_at(1712.9);
     reset_in_gate("reset_in_fine_gate", 1'b1);
 
     // saturate the count
-    set_clock(9137.5);
+    lock_at(9137.5);
     convert("saturated", 1'b1, 1, -1);
 
     $display("worst_count_error_lsb = %0d", worst_error);
