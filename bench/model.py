@@ -48,7 +48,9 @@ def simulate(folder, deck, header, netlist):
     (run / "deck.sp").write_text(text)
 
     progress(f"simulating {deck}")
-    result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=run)
+    with open(run / "stdout.txt", "w") as stdout:
+        result = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=run, stdout=stdout,
+                                stderr=subprocess.STDOUT)
     log = (run / "run.log").read_text(errors="replace") if (run / "run.log").is_file() else ""
     if result.returncode != 0 or not log or FAILED.search(log):
         raise MeasurementError(f"{deck}: ngspice failed, see {run / 'run.log'}")

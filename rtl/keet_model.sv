@@ -23,20 +23,21 @@ module keet_model (
   // could otherwise reach zero or a negative frequency.
   localparam real FloorHz = 1e3;
 
-  // loop parameters, typical at tt_1v20_27C
+  // loop parameters, from the model bench at tt_1v20_27C (bench/keet_model_tt.params)
   real    f0_hz = 238430.0;
-  real    detector_zero_hz = 237750.0;
-  real    kd_a = 1.0825e-6;
+  real    detector_zero_hz = 237634.4;
+  real    kd_a = 1.083212e-6;
   real    cint_f = 20e-12;
   real    vstart_v = 0.6;
-  real    detector_noise_a_rthz = 2e-12;
-  real    integrator_noise_v_rthz = 50e-9;
+  real    detector_noise_a_rthz = 3.58025e-12;
+  real    integrator_noise_v_rthz = 60.1901e-9;
   integer seed = 1;
   bit     noise_on = 1'b0;
 
-  // VCO curve, rising in vctrl, 1.555 MHz/V through 951 kHz at 0.62 V
-  real vco_vctrl_v[$] = '{0.3, 0.5, 0.7, 0.9};
-  real vco_fck_hz[$] = '{453.4e3, 764.4e3, 1075.4e3, 1386.4e3};
+  // VCO curve, rising in vctrl
+  real vco_vctrl_v[$] = '{0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0};
+  real vco_fck_hz[$] = '{479.981e3, 611.2664e3, 756.1173e3, 908.5915e3, 1064.755e3, 1223.073e3,
+                          1381.119e3, 1522.527e3};
 
   // loop state
   real out_v;
