@@ -116,11 +116,11 @@ $(BUILD)/crossings/%.log: $(CROSSINGS_CONFIG) $(BUILD)/layout/keet_bridge.gds $(
 	mv $@.part $@
 
 # Lock the whole IP with the drawn blocks extracted at each corner and datasheet
-# temperature, outside CI (about 25 CPU minutes a run at typical)
+# temperature, outside CI (25 to 30 minutes a run)
 DATASHEET_CONFIG := doc/datasheet/keet_extracted.toml
 DATASHEET_CORNERS := tt_1v20_27C ss_1v08_m35C ff_1v32_125C
-DATASHEET_TEMPS := -35,0,27,75,125
-DATASHEET_LOGS := $(foreach corner,$(DATASHEET_CORNERS),$(BUILD)/datasheet/$(corner).log) \
+DATASHEET_TEMPS := -35 0 27 75 125
+DATASHEET_LOGS := $(foreach corner,$(DATASHEET_CORNERS),$(foreach temp,$(DATASHEET_TEMPS),$(BUILD)/datasheet/$(corner)/$(temp).log)) \
   $(BUILD)/datasheet/lock/tt_1v20_27C.log
 
 datasheet-runs: $(DATASHEET_LOGS)
@@ -128,9 +128,10 @@ datasheet-runs: $(DATASHEET_LOGS)
 # Log a failed run too, with the commit that it simulated
 $(BUILD)/datasheet/%.log: $(DATASHEET_CONFIG) $(BUILD)/layout/keet_bridge.gds $(BUILD)/layout/keet_cb.gds
 	@mkdir -p $(dir $@)
-	@echo "datasheet: near_lock at $* and $(DATASHEET_TEMPS) C"; \
+	@corner=$(word 1,$(subst /, ,$*)); temp=$(word 2,$(subst /, ,$*)); \
+	echo "datasheet: near_lock at $$corner and $$temp C"; \
 	started=$$(date +%s); \
-	signoff sim $(DATASHEET_CONFIG) near_lock --corner $* --at temp=$(DATASHEET_TEMPS) -j 1 \
+	signoff sim $(DATASHEET_CONFIG) near_lock --corner $$corner --at temp=$$temp -j 1 \
 	  --out $(BUILD)/datasheet/$* > $@.part 2>&1; \
 	echo "exit = $$?" >> $@.part; \
 	echo "elapsed_s = $$(( $$(date +%s) - started ))" >> $@.part; \

@@ -109,6 +109,7 @@ def main():
         raise MeasurementError("the integrator drifts the same at both frequencies")
     f_zero = f_low - drift_low * (f_high - f_low) / (drift_high - drift_low)
     kd = -cint * (drift_high - drift_low) / ((f_high - f_low) / f0)
+
     # Take the VCO gain over the middle of the control range, and at the lock point
     kvco = (interpolate(curve, 0.8) - interpolate(curve, 0.4)) / 0.4
     try:
@@ -117,10 +118,25 @@ def main():
         progress(f"{error}, so the gain at the lock point is not printed")
         vctrl_lock = None
 
+    # Print the block parameters now, so that a failed lock run still leaves them in the log
+    print(f"f0_khz = {f0 / 1e3:.4f}")
+    print(f"cint_pf = {cint * 1e12:.3f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.4f}")
+    if vctrl_lock is not None:
+        print(f"vctrl_lock_v = {vctrl_lock:.4f}")
+        print(f"kvco_lock_mhz_per_v = {kvco_lock / 1e6:.4f}")
+        print(f"gain_per_update = {0.8 * kd * kvco_lock / (cint * f0 * 4 * f0):.4f}")
+    print(f"kd_ua = {kd * 1e6:.4f}")
+    print(f"detector_zero_pct = {100 * (f_zero / f0 - 1):.4f}")
+    sys.stdout.flush()
+
     # Estimate the noise densities from .noise
     _, log = simulate(folder, "model_noise", header, netlist)
     detector_noise = 1e-12 * value(log, "detector_chopped_pa_rthz")
     integrator_noise = 1e-9 * value(log, "integrator_noise_nv_rthz")
+    print(f"detector_noise_pa_rthz = {detector_noise * 1e12:.4f}")
+    print(f"integrator_noise_nv_rthz = {integrator_noise * 1e9:.3f}")
+    sys.stdout.flush()
 
     # Run the model with these parameters
     model = folder / "model"
@@ -144,27 +160,17 @@ def main():
     model_fck = value(run.stdout, "model_fck_hz")
     fine_spread = value(run.stdout, "fine_spread_lsb")
     quantisation = value(run.stdout, "fine_spread_quantisation_lsb")
+    print(f"model_lock_error_pct = {100 * (model_fck / (4 * f0) - 1):.4f}")
+    print(f"fine_spread_lsb = {fine_spread:.3f}")
+    print(f"fine_spread_quantisation_lsb = {quantisation:.3f}")
+    sys.stdout.flush()
 
     # Lock the transistors from the same start
     lock, _ = simulate(folder, "near_lock", header, netlist)
     transistor_fck = post.plateau_frequencies(lock, ("lock",))["lock"] * 1e3
 
-    print(f"f0_khz = {f0 / 1e3:.4f}")
-    print(f"cint_pf = {cint * 1e12:.3f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.4f}")
-    if vctrl_lock is not None:
-        print(f"vctrl_lock_v = {vctrl_lock:.4f}")
-        print(f"kvco_lock_mhz_per_v = {kvco_lock / 1e6:.4f}")
-        print(f"gain_per_update = {0.8 * kd * kvco_lock / (cint * f0 * 4 * f0):.4f}")
-    print(f"kd_ua = {kd * 1e6:.4f}")
-    print(f"detector_zero_pct = {100 * (f_zero / f0 - 1):.4f}")
-    print(f"detector_noise_pa_rthz = {detector_noise * 1e12:.4f}")
-    print(f"integrator_noise_nv_rthz = {integrator_noise * 1e9:.3f}")
-    print(f"model_lock_error_pct = {100 * (model_fck / (4 * f0) - 1):.4f}")
     print(f"transistor_lock_error_pct = {100 * (transistor_fck / (4 * f0) - 1):.4f}")
     print(f"error_pct = {abs(100 * (model_fck / transistor_fck - 1)):.4f}")
-    print(f"fine_spread_lsb = {fine_spread:.3f}")
-    print(f"fine_spread_quantisation_lsb = {quantisation:.3f}")
     return 0
 
 

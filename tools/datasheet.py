@@ -24,8 +24,10 @@ def progress(text):
 def near_lock_runs(folder, corner):
     """Temperature, f0 and locked ck frequency of every near-lock run of a corner."""
     rows = []
-    for run in sorted((folder / corner / "spec" / "near_lock").glob(f"{corner}_temp_*")):
+    for run in sorted(folder.glob(f"**/near_lock/{corner}_temp_*")):
         temperature = float(RUN_NAME.search(run.name).group(1))
+        if any(row[0] == temperature for row in rows):
+            raise MeasurementError(f"two runs at {corner} and {temperature:g} C")
         try:
             f0 = 1e3 * post.zero_phase_khz(run / "bridge_phase.txt")
             locked = 1e3 * post.plateau_frequencies(run, ("lock",))["lock"]
