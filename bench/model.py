@@ -167,7 +167,7 @@ def main():
 
     # Lock the transistors from the same start
     lock, _ = simulate(folder, "near_lock", header, netlist)
-    transistor_fck = post.plateau_frequencies(lock, ("lock",))["lock"] * 1e3
+    transistor_fck = post.plateau_frequencies(lock, ("lock",))["lock"]
 
     print(f"transistor_lock_error_pct = {100 * (transistor_fck / (4 * f0) - 1):.4f}")
     print(f"error_pct = {abs(100 * (model_fck / transistor_fck - 1)):.4f}")

@@ -26,7 +26,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - A hold strobe made of divider phases is at least 45 degrees wide. vctrl follows the 0.12 V integrator ripple during it and shifts the lock by -0.5 to -1.6 percent, which an ideal-sampler model misses.
      - breaks model_agreement, costs corner lock error
      - Two-step hold: the integrator output is sampled onto a small capacitor while vctrl is held, then transferred. The model holds the same two steps.
-     - lock and loop benches at every corner; model bench (not built yet)
+     - lock and loop benches at every corner; model bench, whose model holds the same two steps and agrees with the transistors' lock within 0.047, 0.085 and 0.071 percent at tt, ss and ff (signoff sim of bench model on commit 2cadeac)
    * - R4
      - The drive inverters' output resistance follows 1/(vdd - Vt). At 1 percent of its segment it moves the lock by -0.10 to -0.17 percent between 1.08 and 1.32 V.
      - can break supply_sensitivity at ff

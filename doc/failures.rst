@@ -309,3 +309,28 @@ Benches off the operating point
 -------------------------------
 
 Review finding D9 asks the loopgain and mismatch benches to take ck through a copy of the VCO's output stage and to hold op and on at the buffer's common-mode reference. The loopgain bench now takes ck through that copy. Holding op and on at the reference through a unity follower of the buffer's internal node reference (a scratch copy of the loopgain deck at tt_1v20_27C, signoff sim) failed its operating point ('Transient op failed, timestep too small'). Why was not traced: the follower ties op and on to a node of the loop that sets them, which is the first suspect. The bench therefore still holds them at 0.82 V, and the mismatch bench still takes ck from a source with 1 ns edges. Both stay on the pending list (bench_operating_point). A held level taken from a first .op of the buffer with its outputs free, set by alterparam before the transient, is the next attempt.
+
+VCO curve of the model bench
+----------------------------
+
+The first VCO deck of the model bench ran ten transients of 40 us, one a vctrl level, and took 10.3 minutes at tt_1v20_27C. Each run spent most of its time on the start-up of the bias and the ring. The deck now holds vctrl at eight levels from 0.3 to 1.0 V in one transient of 86 us, and measures each level over the last 8 us of its 10 us. It took 2.0 minutes at tt.
+
+Detector deck of the model bench
+--------------------------------
+
+The first detector deck computed its measurement windows with let before each transient, and every measure failed with "cannot evaluate right hand side", because a new analysis makes a new plot and the vectors of the old one are gone. The deck now passes every window to the transient as a variable (set name = "$&vector").
+
+Transistor frequency of the model bench
+---------------------------------------
+
+The first runs of the model bench at ss_1v08_m35C and ff_1v32_125C printed error_pct = 99.9 percent. The post code returns the locked frequency in Hz, and bench/model.py scaled it by 1e3 once more. With the scale removed, the same runs give 0.085 and 0.071 percent, and the run at tt gives 0.047 percent (signoff sim of bench model on commit 2cadeac, figures recomputed from the logs of those runs).
+
+VCO gain fault on the model bench
+---------------------------------
+
+The planted fault tests/faults/vco_gain_resistor_tenfold.patch, applied to a copy, was run through the model bench at tt_1v20_27C (signoff sim). The model's VCO gain over 0.4 to 0.8 V fell from 1.530 to 0.164 MHz/V, and its curve topped out at 471 kHz, short of the 950.5 kHz lock. The model then ran at 483.4 kHz with its integrator at the top of its swing, and the bench stopped with an error, because the transistors' window of 25 drive periods of f0 held only 12 drive periods of the slow VCO. The bench now prints its block parameters before the lock run, so a stopped run still logs them. CI runs this fault against vco_range_high alone, because the model bench takes 19 to 25 minutes a corner and a fault reruns it at all three.
+
+Buffer starved at the loopgain bench's held outputs
+---------------------------------------------------
+
+The .noise deck of the model bench first held op and on at 0.82 V, as the loopgain bench does. There the common-mode loop drives the cascode gate to 0.99 V at tt, and the buffer's class-A sources carry 4.8 nA instead of 2.42 uA, so the held outputs sink 7.2 uA each. The noise deck now holds the outputs where they carry no common-mode current (0.587, 0.708 and 0.503 V at tt, ss and ff), which is where the common-mode loop holds them in the IP, and prints the 0.82 V figure for comparison only (2.02 against 2.90 pA/rtHz at tt). The loopgain bench still holds 0.82 V. Its detector gain of 1.090 uA at tt (CI rehearsal of commit c3bcfc3) is close to the 1.083 uA that the model bench measures with the integrator in place, so its rows are not moved much, but it stays on the pending list as bench_operating_point.
