@@ -102,9 +102,9 @@ module keet_model_tb;
     if (model.vco_points() < 2) $fatal(1, "the VCO curve needs at least two points");
   endtask
 
-  // run one fine conversion with the four-phase handshake
-  task automatic convert(output int result);
-    fine  <= 1'b1;
+  // run one conversion with the four-phase handshake
+  task automatic convert(input bit fine_value, output int result);
+    fine  <= fine_value;
     start <= 1'b1;
     wait (done === 1'b1);
     result = count;
@@ -113,13 +113,13 @@ module keet_model_tb;
   endtask
 
   // run the conversions and give their mean and rms spread about it
-  task automatic convert_series(input string label, output real mean, output real spread);
+  task automatic convert_series(input string label, input bit fine_value, output real mean, output real spread);
     int  counts[Conversions];
     int  result;
     real sum = 0.0;
     real squares = 0.0;
     for (int index = 0; index < Conversions; index++) begin
-      convert(result);
+      convert(fine_value, result);
       counts[index] = result;
       $display("%s conversion %2d: count %0d", label, index + 1, counts[index]);
       sum += counts[index];
@@ -189,7 +189,7 @@ module keet_model_tb;
 
     // convert with the noise on
     model.noise_on = 1'b1;
-    convert_series("noise", noise_mean, noise_spread);
+    convert_series("noise", 1'b1, noise_mean, noise_spread);
     figure("fine_mean_counts", noise_mean);
     $display("fine_spread_lsb is a .noise estimate: detector %.3g A/rtHz, integrator %.3g V/rtHz",
              model.detector_noise_a_rthz, model.integrator_noise_v_rthz);
@@ -204,10 +204,17 @@ module keet_model_tb;
 
     // convert again with the noise off
     model.noise_on = 1'b0;
-    convert_series("quiet", quiet_mean, quiet_spread);
+    convert_series("quiet", 1'b1, quiet_mean, quiet_spread);
     figure("fine_quantisation_mean_counts", quiet_mean);
     figure("fine_spread_quantisation_lsb", quiet_spread);
     figure("fine_expected_counts", lock_hz * FineGateS);
+
+    // convert with the fast gate and the noise on
+    model.noise_on = 1'b1;
+    convert_series("fast", 1'b0, noise_mean, noise_spread);
+    figure("fast_mean_counts", noise_mean);
+    $display("fast_spread_lsb is a .noise estimate");
+    figure("fast_spread_lsb", noise_spread);
 
     $finish;
   end

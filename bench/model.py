@@ -160,9 +160,11 @@ def main():
     model_fck = value(run.stdout, "model_fck_hz")
     fine_spread = value(run.stdout, "fine_spread_lsb")
     quantisation = value(run.stdout, "fine_spread_quantisation_lsb")
+    fast_spread = value(run.stdout, "fast_spread_lsb")
     print(f"model_lock_error_pct = {100 * (model_fck / (4 * f0) - 1):.4f}")
     print(f"fine_spread_lsb = {fine_spread:.3f}")
     print(f"fine_spread_quantisation_lsb = {quantisation:.3f}")
+    print(f"fast_spread_lsb = {fast_spread:.3f}")
     sys.stdout.flush()
 
     # Lock the transistors from the same start
