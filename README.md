@@ -14,11 +14,11 @@ KEET is a resistor-based temperature sensor IP for IHP SG13G2 (sg13_lv devices, 
   +---------------------------------------------------------------------------------------------+
 ```
 
-Every analog block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts. The controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. The whole IP locks from a supply ramp at every corner, and a fast conversion counts within 1 LSB of the VCO edges. Every row of the specification built so far is met on the schematic with keet_cb extracted, except the ripple shift at typical, and the real-number model is not built yet. The table below gives the state of each row.
+Every analog block is a hand-written transistor schematic, and keet_bridge and keet_cb also have drawn layouts. The controller is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow. The whole IP locks from a supply ramp at every corner, and a fast conversion counts within 1 LSB of the VCO edges. A real-number SystemVerilog model of the loop takes its parameters from block simulations at each corner and locks within 0.1 percent of the transistors. Every row of the specification is met on the schematic with keet_cb extracted, except the ripple shift at typical. The table below gives the state of each row, and the [datasheet](doc/datasheet.md) gives the frequency against temperature, the trimmed inaccuracy and the resolution of each speed.
 
 ## Quick start
 
-You need the machine's tools on PATH: ngspice 45 with the kit's OSDI models under PDK_ROOT, Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, KLayout, GNU make, and Python 3 with numpy, scipy, pytest and the klayout module. You also need `signoff`, the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
+You need the machine's tools on PATH: ngspice 45 with the kit's OSDI models under PDK_ROOT, Icarus Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts in FLOW_HOME, KLayout, GNU make, and Python 3 with numpy, scipy, pytest and the klayout module (and matplotlib for `make datasheet`). You also need `signoff`, the project's sign-off tool. Its last line is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, signoff/pending.
 
 Run the measurement tests and the whole sign-off, and print the open items:
 
@@ -35,7 +35,9 @@ signoff sim prints every figure of the bench and each row's verdict, and leaves 
 
 | command | what it does |
 |---|---|
-| `make logic` | runs the controller's Icarus testbench and reset test |
+| `make logic` | runs the controller's Icarus testbench and reset test, with the real-number model as its clock |
+| `make model-tb` | runs the real-number model alone on bench/keet_model_tt.params (lock, 20 fine and 20 fast conversions) |
+| `make -j8 datasheet-runs`, then `make datasheet` | locks the whole IP with keet_bridge and keet_cb extracted at each corner and five temperatures (outside CI, 25 to 35 minutes a run), then writes doc/datasheet/temperature.csv and the datasheet's plots |
 | `make flow` | takes the controller through the OpenROAD flow into build/flow |
 | `make -j4 crossings` | runs every block bench at the crossings of MOS and passive corners and writes doc/crossings.rst (outside CI, 22 minutes with four at a time) |
 | `make flow-png`, `$PYTHON_EXE layout/keet_bridge_png.py`, `$PYTHON_EXE layout/keet_cb_png.py` | redraw the layout pictures in doc/ |
@@ -79,8 +81,8 @@ Every figure below is from the CI rehearsal of commit c3bcfc3 (`bash .ci/run` on
 | integrator_stability | ota | at least 45 deg | 87.1 deg | 86.3 deg | 89.2 deg | met | schematic |
 | buffer_stability | cb | at least 45 deg | 60.6 deg | 61.7 deg | 61.8 deg | met | schematic |
 | bias_startup | bias | at most 10 us (1 us, 1 ms ramp) | 0.109 us, 0 us | 0.311 us, 0 us | 0.015 us, 0 us | met | schematic |
-| model_agreement | model | at most 0.5 % | not built |  |  | pending, not built | model |
-| fine_spread_stretch | model | at most 2 LSB | not built |  |  | stretch, not built | model |
+| model_agreement | model | at most 0.5 % | 0.047 % | 0.085 % | 0.071 % | met | model against schematic, keet_cb extracted |
+| fine_spread_stretch | model | at most 2 LSB (.noise estimate) | 0.927 LSB |  |  | stretch, met | model |
 | logic_bench | logic | 0 failures | 0 |  |  | met | RTL |
 | logic_reset | logic | 0 unknown bits | 0 |  |  | met | RTL |
 | flow_violations | flow | 0 | 0 |  |  | met | routed layout |
@@ -107,7 +109,8 @@ The ripple shift misses at typical after three attempts, and the skew between ea
 | keet_bridge | spice/keet_bridge.spice, and spice/keet_bridge_lumped.spice for the loop benches | bridge | layout/keet_bridge.tcl | bridge_centre, bridge_centre_extracted |
 | keet_cb | spice/keet_cb.spice | cb, cb_drawn, loopgain | layout/keet_cb.tcl | buffer_stability, cb_input_resistance, cb_output_resistance, detector_sign |
 | keet_ota | spice/keet_ota.spice | ota | | integrator_stability |
-| keet (top) | spice/keet.spice | lock, loop, supply, ripple, mismatch | | lock_error_typical, lock_error_corners, settling, supply_sensitivity, ripple_shift, supply_current, function_typical, function_corners, lock_error_sigma |
+| keet (top) | spice/keet.spice | lock, loop, supply, ripple, mismatch, model | | lock_error_typical, lock_error_corners, settling, supply_sensitivity, ripple_shift, supply_current, function_typical, function_corners, lock_error_sigma |
+| keet_model | rtl/keet_model.sv | model, logic | | model_agreement, fine_spread_stretch |
 | keet_conv | rtl/keet_conv.sv | logic, flow, loop | flow/ | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack |
 
 The benches are plain ngspice decks in bench/, and a post step in measure/ measures frequencies from the ck waveform where a bench needs it. The analysis behind the figures and the hand check of each block are in doc/analysis.rst, every design failure with its cause and fix is in doc/failures.rst, the review findings with the runs that cover them are in doc/design_review.rst, and the block benches at the crossings of MOS and passive corners are in doc/crossings.rst.
@@ -126,7 +129,8 @@ The benches are plain ngspice decks in bench/, and a post step in measure/ measu
 | ota, cb | the integrator loop and the buffer's local and common-mode loops by Tian's method, with the operating point printed, the buffer's input resistance at 236 kHz, its differential output resistance at 10 Hz with the clocks parked (rout_mohm), and the integrator's systematic offset (offset_mv) |
 | bias | reference start-up after ramps of 1 us and 1 ms, and the reference current at the end |
 | bridge | .ac zero-phase frequency of the bridge with its drive against 236 kHz |
-| logic, flow | the controller's Icarus testbench and its OpenROAD flow, command benches with no corners |
+| model | a command bench (bench/model.py) that simulates, at its corner, the VCO curve at eight vctrl levels (bench/model_vco.sp), the detector gain and zero with keet_ota in place and ck through a copy of the VCO's output stage at 0.5 percent below and above 4 f0 (bench/model_detector.sp), the .noise densities of the detector and the integrator (bench/model_noise.sp), and one lock of the whole IP started with vctrl and the holds at 0.6 V (bench/near_lock.sp, window of the last 25 of 49 drive periods). It runs the model in Icarus from the same start, with 20 fine and 20 fast conversions through keet_conv, and prints error_pct (the model's locked frequency against the transistors'), fine_spread_lsb, fast_spread_lsb and the parameters |
+| logic, flow | the controller's Icarus testbench around the real-number model, and the controller's OpenROAD flow, command benches with no corners |
 
 ### Run times
 
@@ -160,7 +164,7 @@ The controller follows a four-phase handshake with its host. You set fine and ra
 
 A conversion opens its gate on the first synchronised RTC rising edge after start and counts clk edges until the 32nd (or 4096th) synchronised RTC edge after it. The count therefore lies within one LSB of the VCO edges between the two RTC edges. In ngspice the controller runs in Icarus through d_cosim, behind a wrapper with one input and one output vector (rtl/keet_conv_cosim.sv), built by `make rtl`.
 
-`make logic` runs the controller's testbench (bench/keet_conv_tb.sv) in Icarus. The VCO is a clock of fixed frequency from 536 kHz to 2.7 MHz (9.14 MHz for the saturated count), and the host runs on a clock of its own and samples done through two flip-flops. Every count must equal the clk edges inside the gate and lie within one LSB of the clk edges that the testbench counts between the rtc edges that open and close the gate, and every gate must span exactly 32 or 4096 rtc periods. The cases cover both gates, start held past done, start raised again as soon as done falls, fine changed during a gate, reset during a gate and a saturated count. The testbench prints `reset_unknowns`, the number of unknown output bits seen at and after reset, and then `failures`. `make logic` fails only if the testbench does not compile or does not reach both lines.
+`make logic` runs the controller's testbench (bench/keet_conv_tb.sv) in Icarus around the real-number model. clk is the model's ck. The model first locks from 0.6 V at its typical parameters (bench/keet_model_tt.params, written by the model bench at tt), and must lie within 0.05 percent of four times its detector zero after 50 drive periods. For the other cases the testbench scales the model's bridge, detector gain and VCO curve by one factor, so that the loop locks again at 536 kHz to 2.7 MHz (9.14 MHz for the saturated count) with the same gain per drive period. The host runs on a clock of its own and samples done through two flip-flops. Every count must equal the clk edges inside the gate and lie within one LSB of the clk edges that the testbench counts between the rtc edges that open and close the gate, and every gate must span exactly 32 or 4096 rtc periods. The cases cover both gates, start held past done, start raised again as soon as done falls, fine changed during a gate, reset during a gate and a saturated count. The testbench prints `reset_unknowns`, the number of unknown output bits seen at and after reset, and then `failures`. `make logic` fails only if the testbench does not compile or does not reach both lines.
 
 ## Controller layout
 
@@ -239,12 +243,12 @@ The cb_drawn bench loads the buffer with its integrator, closed at DC by 10 MOhm
 | path | contents |
 |---|---|
 | spice/ | one leaf cell a file and the top level keet.spice |
-| rtl/ | the conversion controller keet_conv.sv and its d_cosim wrapper |
-| bench/ | the ngspice benches that signoff runs, the f0 reference that the loop bench's post step runs, and the controller's Icarus testbench |
+| rtl/ | the conversion controller keet_conv.sv, its d_cosim wrapper and the real-number model keet_model.sv |
+| bench/ | the ngspice benches that signoff runs, the model bench's script and decks, the f0 reference that the loop bench's post step runs, and the Icarus testbenches of the controller and the model |
 | measure/ | the Python measurements that the benches call as their post step |
 | tests/ | pytest cases of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | flow/ | the controller's OpenROAD flow: config.mk, constraints, hooks, run script and picture script |
 | layout/ | the Magic Tcl scripts of the bridge and the current buffer, the bridge's implant step and the picture scripts |
-| tools/ | the generator of doc/crossings.rst |
+| tools/ | the generators of doc/crossings.rst and of the datasheet's table and plots, and the z-domain loop model |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the analysis, the design review, the design failures, the crossings and the layout pictures |
+| doc/ | the datasheet (doc/datasheet.md, with its table, plots and extracted configuration in doc/datasheet/), the analysis, the loop dynamics, the design review, the design failures, the crossings and the layout pictures |

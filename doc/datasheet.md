@@ -1,0 +1,95 @@
+# KEET temperature sensor datasheet
+
+KEET converts temperature into a count. A ring VCO is frequency-locked, at four times the drive frequency, to a differential Wien bridge of rhigh resistors and cap_cmim capacitors. Because rhigh has a temperature coefficient of about -2300 ppm/K and cap_cmim one of 3.6 ppm/K, the bridge's zero-phase frequency f0 rises with temperature, and so does the VCO clock ck. The controller keet_conv counts ck edges over 32 or 4096 periods of your 32.768 kHz RTC clock and hands the count over with a four-phase handshake. You convert the count into temperature with the characteristic below, after a single-point trim at 27 C.
+
+The IP runs from one supply of 1.08 to 1.32 V on IHP SG13G2 (sg13_lv devices) from -35 to 125 C. Every figure below names the run that made it and whether it comes from the schematic, an extracted layout or the real-number model.
+
+## Pins
+
+| cell | pin | direction | description |
+|---|---|---|---|
+| keet | vdd | supply | 1.08 to 1.32 V |
+| keet | vss | supply | ground |
+| keet | ck | out | VCO clock, four times the locked drive frequency (0.6 to 1.8 MHz over the corners and temperatures) |
+| keet | vctrl | out | VCO control voltage, for test only |
+| keet_conv | clk | in | the VCO clock ck |
+| keet_conv | rtc | in | 32.768 kHz RTC clock, synchronised inside |
+| keet_conv | rst_n | in | asynchronous reset, active low, released on clk |
+| keet_conv | fine | in | 0 selects the fast gate of 32 RTC periods, 1 the fine gate of 4096 |
+| keet_conv | start | in | high requests a conversion, held until done rises |
+| keet_conv | count[19:0] | out | ck edges inside the gate, saturating at full scale |
+| keet_conv | done | out | high from the end of a conversion until start falls |
+
+## Conversion protocol
+
+You set fine and raise start, and hold start high until done rises. The controller synchronises start into the clk domain and latches fine three clk periods after start rises, so fine must be steady from the rise of start for those three periods. The gate opens on the next synchronised rising edge of rtc and closes on the 32nd (fast) or 4096th (fine) synchronised rising edge after it. done then rises, and done and count hold for as long as start stays high. Once you lower start, done falls within three clk periods, and you raise start again only after you have seen done low. A low rst_n clears count and done at once and aborts a running gate.
+
+```
+rtc     _|"|_|"|_|"|_|"|_ ... _|"|_|"|_|"|_|"|_______________
+start   __/"""""""""""""""""""""""""""""""""""""""""\______________
+fine    ==X=====held=======================================X======
+gate    _________/"""""""""" 32 or 4096 rtc periods ""\______________
+done    ____________________________________________/"""""\_________
+count   ============== old ==========================X= new ========
+                 ^ first synchronised rtc edge        ^ done rises, count valid
+```
+
+A fast conversion takes 32 RTC periods (976.6 us) plus up to two for synchronisation, and a fine one 4096 periods (125 ms). At typical the fast gate gives about 928 counts and the fine gate about 118,800, so 1 LSB is 0.108 percent and 8.4 ppm of the frequency.
+
+## Frequency against temperature
+
+FREQUENCY_SECTION
+
+![frequency and trimmed error](datasheet/frequency.png)
+
+## Inaccuracy after a single-point trim
+
+TRIM_SECTION
+
+## Lock
+
+From a 10 us supply ramp at typical, the drive-period frequency settles within 0.1 percent in 87.8 us, and the locked frequency lies 0.241 percent below four times the bridge's f0 (bench lock, signoff sim at tt_1v20_27C on commit 7dbbad2 with keet_bridge and keet_cb extracted, 35.4 minutes). The plot shows the drive-period mean of ck over that run.
+
+![lock transient](datasheet/lock.png)
+
+## Resolution
+
+The resolution of each speed comes from the real-number model (rtl/keet_model.sv), run by the model bench with the block parameters that it measures at the same corner. The model's noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It has two sources: the detector's output current noise, 3.58 pA/rtHz at tt (white, folded by the chopper), and the integrator's input noise, 60.2 nV/rtHz. The VCO's own phase noise is not in the model. The spreads below are the rms spread of 20 model conversions about their mean, in counts, at tt_1v20_27C (bench model, signoff sim on commit 2cadeac, and the fast series from the same parameters in make model-tb).
+
+| speed | gate | counts at tt | rms spread (.noise estimate) | of which quantisation alone | 1 LSB in frequency |
+|---|---|---|---|---|---|
+| fast | 32 RTC periods, 976.6 us | 928 | 0.400 LSB | 0.44 LSB by hand | 0.108 % |
+| fine | 4096 RTC periods, 125 ms | 118,817 | 0.927 LSB | 0.433 LSB | 8.4 ppm |
+
+The fast gate is limited by the count's quantisation (a count of N or N + 1, with an rms of at most 0.5 LSB), and the fine gate by the detector noise (0.785 LSB from 4 f ρ (T/2)^1/2 / K_d by hand). The stretch row fine_spread_stretch asks at most 2 LSB.
+
+## Supply
+
+| figure | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | run |
+|---|---|---|---|---|
+| supply sensitivity, 1.08 to 1.32 V (at most 0.25 %) | 0.119 % | 0.165 % | 0.212 % | bench supply, CI rehearsal of commit c3bcfc3, schematic with keet_cb extracted |
+| shift under 50 mV 10 MHz ripple (at most 0.1 %) | 0.207 % | 0.084 % | 0.043 % | bench ripple, same run; missed at tt and pending |
+| supply current of the analog IP | 45.95 uA | 27.55 uA | 109.13 uA | bench loop, same run |
+
+The controller adds 4.88 uA at the typical lock of 944 kHz, an estimate from the flow's power report on its routed layout with OpenSTA's default activity (make flow). The IP therefore draws about 50.8 uA at typical, against the 100 uA row.
+
+## Area
+
+| block | area | source |
+|---|---|---|
+| keet_bridge | 36,872 um2 | drawn, signoff run of signoff/keet_bridge.toml, CI rehearsal of commit c3bcfc3 |
+| keet_cb | 3,588 um2 | drawn, the same run of signoff/keet_cb.toml |
+| keet_conv | 20,093 um2 die (4,705 um2 of cells) | routed by make flow |
+| keet_ota | at least 34,566 um2 | not drawn; the cap_cmim area of its schematic |
+| keet_vco, keet_bias | at least 1,877 um2 | not drawn; the cap_cmim area of their schematics |
+| keet_div, keet_drive | not estimated | not drawn |
+
+![keet_bridge](keet_bridge.png)
+
+![keet_cb](keet_cb.png)
+
+![keet_conv](keet_conv.png)
+
+## Pending
+
+The ripple shift at typical is missed after three attempts, and the other open items (the skew between each segment's drive and chopper edges, the drawn bridge in the loop benches, the trim of the outer segments, the integrator offset, the benches' operating points and the CI time) are listed in signoff/pending with their causes in doc/failures.rst.
