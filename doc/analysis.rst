@@ -25,4 +25,10 @@ Bias current. The beta multiplier's reference is 1.43 uA at tt, 0.82 uA at ss an
 
 Lock-error sigma. The bridge alone gives 0.107 percent of f0 sigma by hand and over 30 seeds of .ac of the units schematic (0.109 percent on the view that the loop benches simulate). The detector with the integrator in place adds the OTA's random offset through the buffer's output resistance, about 0.18 percent a millivolt at tt. With an offset sigma of about 2.6 mV (an estimate for the 4u/1u input pair) that is about 0.47 percent, and the root sum with the bridge about 0.48 percent, against 0.355 percent over 30 samples (signoff sim of bench mismatch at commit 60b5c97). The measured sigma implies an offset sigma of about 1.8 mV, so the hand estimate, which took Avt as 3.9 mV um for the input pair alone, is high. The samples' detector gain spreads by 0.38 percent, as R and C alone give.
 
+Loop model. The model's only fixed point is a zero mean detector current, so with its noise off it must lock at four times the detector zero that the model bench measures. At tt it locks 0.05 ppm from it, the settling that is left in its window (make model-tb). Its gain per drive period, 0.8 x 1.083 uA x 1.562 MHz/V / (20 pF x 238.43 kHz x 953.7 kHz) = 0.298, is the one that the model bench prints, and it settles from a 50 percent step to 0.1 percent in 14 drive periods, as the z-domain table of doc/loop_dynamics.rst gives at 0.3. The transistors lock 0.047, 0.085 and 0.071 percent above the model at tt, ss and ff (signoff sim of bench model on commit 2cadeac).
+
+Count spread. A count is N or N + 1, so its quantisation spread is (p (1 - p))^1/2, where p is the fractional part of f_ck T_gate. At tt the model's fine gate holds 118,817.25 counts, so p = 0.25 and the spread is 0.433 LSB, exactly the model's figure with its noise off. A white detector current density rho, nulled by the loop, leaves a count spread of 4 f_dz rho (T_gate / 2)^1/2 / K_d = 950.5 kHz x 3.58 pA/rtHz x 0.25 s^1/2 / 1.083 uA = 0.785 LSB over the 125 ms fine gate, and 0.069 LSB over the 976.6 us fast gate. Added in quadrature to the quantisation, that gives 0.90 LSB fine and 0.44 LSB fast, against 0.927 and 0.400 LSB from 20 model conversions, whose rms is itself uncertain by about 16 percent.
+
+Noise densities. The kit's rhigh gives exactly 4kT/R in .noise (ratio 1.0000 at all three corners), so the bridge does make noise. The bridge alone adds 0.41 pA/rtHz at f0 to the differential output (4kT/R x 2/3 on each side), which is small against the buffer. The buffer's six sinks and six class-A sources give 2.22 pA/rtHz at tt from 4kT (2/3) gm, and 2.61 pA/rtHz with the kit's PMOS noise factor of 1.85, and the boosters add 0.53 pA/rtHz. That is 2.71 pA/rtHz by hand against 2.90 pA/rtHz parked in .noise. Folding the flicker tail at f0 (corner 144 kHz) by the chopper raises it to 3.57 pA/rtHz by hand and 3.58 pA/rtHz in the deck. The integrator's input pair gives 38.8 nV/rtHz from 8kT (2/3) / gm at 14.65 uS, the mirror raises it to 50.1 nV/rtHz, and the PMOS noise factor to 57.9 nV/rtHz, against 60.2 nV/rtHz in .noise (bench model_noise at tt, 2.35 and 4.06 pA/rtHz and 64.4 and 54.9 nV/rtHz at ss and ff).
+
 What has no hand check yet: the VCO range margins, the buffer's phase margins and the bias start-up times (pending row hand_checks).
