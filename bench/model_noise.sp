@@ -113,8 +113,7 @@ echo "f0_khz = $&f0_khz"
 
 * measure the detector at 0.82 V as bench/loopgain.sp holds it
 * At 0.82 V the common-mode loop turns the class-A sources almost off at the three
-* corners,
-* so this figure lacks their noise and is printed for comparison only.
+* corners, so this figure lacks their noise and is printed for comparison only.
 noise v(currentp, currentn) vop dec 10 1 10meg
 setplot previous
 let density = 1e12 * onoise_spectrum

@@ -26,14 +26,14 @@ def near_lock_runs(folder, corner):
     rows = []
     for run in sorted(folder.glob(f"**/near_lock/{corner}_temp_*")):
         temperature = float(RUN_NAME.search(run.name).group(1))
-        if any(row[0] == temperature for row in rows):
-            raise MeasurementError(f"two runs at {corner} and {temperature:g} C")
         try:
             f0 = 1e3 * post.zero_phase_khz(run / "bridge_phase.txt")
-            locked = 1e3 * post.plateau_frequencies(run, ("lock",))["lock"]
+            locked = post.plateau_frequencies(run, ("lock",))["lock"]
         except MeasurementError as error:
             progress(f"{run.name}: no result ({error})")
             continue
+        if any(row[0] == temperature for row in rows):
+            raise MeasurementError(f"two runs at {corner} and {temperature:g} C")
         rows.append((temperature, f0, locked))
     return sorted(rows)
 
