@@ -38,10 +38,15 @@ def near_lock_runs(folder, corner):
     return sorted(rows)
 
 
-def temperature_of(curve, frequency):
-    """Temperature where the typical f0 curve (a quadratic in T of ln f0) reaches frequency."""
+def fit(curve):
+    """Quadratic in T of ln f0 through the typical runs."""
     temperatures, f0 = curve
-    a, b, c = np.polyfit(temperatures, np.log(f0), 2)
+    return np.polyfit(temperatures, np.log(f0), 2)
+
+
+def temperature_of(curve, frequency):
+    """Temperature where the fitted typical f0 curve reaches frequency."""
+    a, b, c = fit(curve)
     roots = np.roots([a, b, c - np.log(frequency)])
     real = roots[np.isreal(roots)].real
     return real[np.argmin(abs(real - TRIM_C))]
@@ -54,7 +59,7 @@ def trimmed_errors(curve, rows):
     if TRIM_C not in temperatures:
         raise MeasurementError("no run at the trim temperature")
     at_trim = locked[temperatures == TRIM_C][0] / 4
-    scale = np.interp(TRIM_C, *curve) / at_trim
+    scale = np.exp(np.polyval(fit(curve), TRIM_C)) / at_trim
     return [temperature_of(curve, scale * f / 4) - t for t, f in zip(temperatures, locked)]
 
 

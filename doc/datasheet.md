@@ -38,13 +38,33 @@ A fast conversion takes 32 RTC periods (976.6 us) plus up to two for synchronisa
 
 ## Frequency against temperature
 
-FREQUENCY_SECTION
+The table gives the locked ck frequency of the whole IP with keet_bridge and keet_cb extracted from their layouts and every other block as its schematic, at each corner's process, passives and supply and at five temperatures. Each run starts with vctrl and the holds at 0.6 V, settles for 24 drive periods and averages the last 25 (bench near_lock in doc/datasheet/keet_extracted.toml, `make datasheet-runs` on commit 7dbbad2, 24 to 35 minutes a run). The lock error is against four times the .ac zero-phase frequency of the extracted bridge with its drive in the same deck. doc/datasheet/temperature.csv holds the same figures, written by tools/datasheet.py (`make datasheet`), which also draws the plots.
+
+| temperature | tt_1v20_27C ck | lock error | ss_1v08_m35C ck | lock error | ff_1v32_125C ck | lock error |
+|---|---|---|---|---|---|---|
+| -35 C | 822.07 kHz | -0.044 % | 597.60 kHz | -0.112 % | 1215.83 kHz | -0.167 % |
+| 0 C | 888.19 kHz | -0.156 % | 645.96 kHz | -0.178 % | 1313.17 kHz | -0.312 % |
+| 27 C | 943.74 kHz | -0.245 % | 686.69 kHz | -0.219 % | 1394.60 kHz | -0.449 % |
+| 75 C | 1052.57 kHz | -0.459 % | 766.42 kHz | -0.363 % | 1554.38 kHz | -0.728 % |
+| 125 C | 1181.24 kHz | -0.708 % | 860.47 kHz | -0.572 % | 1743.64 kHz | -1.017 % |
+
+The sensitivity is 0.226 percent a kelvin at typical between 0 and 75 C. At each corner's own temperature the lock error with the core extracted is -0.245 percent at tt (27 C), -0.112 percent at ss (-35 C) and -1.017 percent at ff (125 C), within the 0.5 and 1.5 percent rows but outside the 0.5 percent stretch row at ff. The lock error grows with f0 at every corner, by about -0.004 percent a kelvin. Its cause lies between the buffer and the integrator and is not found yet (doc/failures.rst, 'Lock error grows with the drive frequency').
 
 ![frequency and trimmed error](datasheet/frequency.png)
 
 ## Inaccuracy after a single-point trim
 
-TRIM_SECTION
+You trim the sensor once at 27 C by scaling its count so that it reads the typical characteristic there. The characteristic is a quadratic in temperature of the logarithm of f0, fitted through the typical extracted bridge's .ac f0 at the five temperatures above. After that trim the temperature read from the locked frequency differs from the true one by the amounts below (the same runs, computed by tools/datasheet.py).
+
+| temperature | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C |
+|---|---|---|---|
+| -35 C | +0.97 K | +0.54 K | +1.34 K |
+| 0 C | +0.37 K | +0.16 K | +0.59 K |
+| 27 C | 0 K | 0 K | 0 K |
+| 75 C | -0.82 K | -0.52 K | -1.11 K |
+| 125 C | -1.95 K | -1.48 K | -2.42 K |
+
+The inaccuracy is therefore +1.34 K to -2.42 K over -35 to 125 C and the three corners. Almost all of it is the lock error's growth with f0. The same trim applied to the bridge's .ac f0 alone reads within 0.1 K at every corner and temperature, which is the residual of the quadratic fit and the corners' passives together. The count's own resolution (below) is far finer. No mismatch sample is in these runs.
 
 ## Lock
 
