@@ -62,7 +62,7 @@ The analog top cell is keet (spice/keet.spice). The controller keet_conv (rtl/ke
 
 ## Results
 
-Every figure below is from the CI rehearsal of commit c3bcfc3 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which passed in 75.6 minutes. Its `signoff run signoff/keet.toml` ended SIGNOFF OPEN, with 23 of 25 spec items met, every failure on the pending list and all three planted faults caught, and signoff/keet_bridge.toml and signoff/keet_cb.toml ended SIGNOFF PASS. In the benches of the whole IP, keet_cb is simulated extracted from its layout and keet_bridge as its schematic view of one rhigh a half segment (the view column says "schematic, keet_cb extracted"). A pending row gives its best figure here and its cause in the doc/failures.rst entry named in brackets.
+Every figure below is from the CI rehearsal of commit 640f801 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which passed in 86.5 minutes. Its `signoff run signoff/keet.toml` ended SIGNOFF OPEN, with 24 of 25 spec items met, the one failure (ripple_shift) on the pending list and all three planted faults caught, and signoff/keet_bridge.toml and signoff/keet_cb.toml ended SIGNOFF PASS. Every circuit figure equals that of the rehearsal of commit c3bcfc3, because no circuit changed between them. In the benches of the whole IP, keet_cb is simulated extracted from its layout and keet_bridge as its schematic view of one rhigh a half segment (the view column says "schematic, keet_cb extracted"). A pending row gives its best figure here and its cause in the doc/failures.rst entry named in brackets.
 
 | row | bench | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state | view |
 |---|---|---|---|---|---|---|---|
@@ -134,23 +134,25 @@ The benches are plain ngspice decks in bench/, and a post step in measure/ measu
 
 ### Run times
 
-The minutes below are the wall time of each run in the CI rehearsal of commit c3bcfc3, from its deck to the end of its post step, with up to eight runs sharing the 8 cores. The whole `bash .ci/run` took 75.6 minutes and 475 minutes of CPU (user and system time of the machine over the run, which ran nothing else). Of that, `signoff run signoff/keet.toml` took 60.8 minutes for the spec rows and 14.3 minutes for the three planted faults, which rerun their rows at every corner, and the two drawn blocks took less than a minute together. On a machine with fewer cores the total grows towards the CPU time divided by the cores, and the longest runs (supply at ss, ripple at ss, loop at ff) set the floor.
+The minutes below are the wall time of each run in the CI rehearsal of commit 640f801, from its deck to its last file (the post step or the command's log), with up to eight runs sharing the 8 cores. The whole `bash .ci/run` took 86.5 minutes and 503 minutes of CPU (user and system time of the machine over the run, which ran nothing else). Of that, `signoff run signoff/keet.toml` took 70.5 minutes for the spec rows and 15.6 minutes for the three planted faults, which rerun their rows at every corner, and the two drawn blocks took less than a minute together. signoff started the model bench 47 minutes into the spec rows, after the decks, so its three runs set the end of that phase. On a machine with fewer cores the total grows towards the CPU time divided by the cores, and the longest runs (supply at ss, loop at ff, ripple at ss) set the floor.
 
 | bench | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C |
 |---|---|---|---|
-| supply | 37.8 | 45.2 | 29.0 |
-| ripple | 31.0 | 38.3 | 23.1 |
-| loop | 22.8 | 15.6 | 36.4 |
-| lock | 19.4 | 16.1 | 24.3 |
-| mismatch (30 samples, eight at a time) | 26.8 from the first start to the last end | | |
-| loopgain | 7.9 | 7.3 | 9.0 |
-| vco (-35 C and 125 C, whole minutes from file times) | 2 and 2 | 1 and 1 | 3 and 4 |
-| ota, cb, bias, bridge | not timed in this rehearsal (under 0.5 each in that of commit abe57b0) | | |
-| flow, logic (no corner) | about 2 and 1 | | |
+| supply | 34.7 | 42.0 | 26.6 |
+| ripple | 29.2 | 33.4 | 20.8 |
+| loop | 21.2 | 14.4 | 34.3 |
+| lock | 18.2 | 15.1 | 22.4 |
+| model | 23.2 | 18.8 | 17.3 |
+| mismatch (30 samples) | 24.2 from the first start to the last end | | |
+| loopgain | 6.6 | 6.2 | 7.7 |
+| vco (-35 C and 125 C) | 2.0 and 2.2 | 1.3 and 1.6 | 2.9 and 3.1 |
+| ota | 0.3 | 0.3 | 0.3 |
+| cb, bias, bridge | under 0.1 each | | |
+| flow, logic (no corner) | 1.5 and 1.4 | | |
 
 ## Supply current
 
-The loop bench measures the whole analog IP's mean supply current once locked: 45.95 uA at tt_1v20_27C (27.55 uA at ss_1v08_m35C and 109.13 uA at ff_1v32_125C, where no row applies), in the CI rehearsal of commit c3bcfc3. The controller's power comes from the flow's report on its routed layout at typical (1.2 V, 25 C) with OpenSTA's default activity, an estimate: 4.88 uA at the typical lock of 944 kHz. The two add up to 50.8 uA of the 100 uA row, against 61 uA in the budget.
+The loop bench measures the whole analog IP's mean supply current once locked: 45.95 uA at tt_1v20_27C (27.55 uA at ss_1v08_m35C and 109.13 uA at ff_1v32_125C, where no row applies), in the CI rehearsal of commit 640f801. The controller's power comes from the flow's report on its routed layout at typical (1.2 V, 25 C) with OpenSTA's default activity, an estimate: 4.88 uA at the typical lock of 944 kHz. The two add up to 50.8 uA of the 100 uA row, against 61 uA in the budget.
 
 | block | budget at 1.2 V, 27 C | measured or estimated |
 |---|---|---|
@@ -210,7 +212,7 @@ The kit has slow Liberty only at 125 C, so no slow and cold corner is timed.
 
 keet_bridge is drawn by layout/keet_bridge.tcl from the kit's rhigh and cap_cmim generators, and `make layout` writes build/layout/keet_bridge.gds. The 48 rhigh units, 0.9 um wide, lie in two rows of 24 with a dummy at each end, tied to vss with the substrate. Each segment has four units, two in each row, 69.08 um long in the outer segments and 49.31 um in the middle ones, so that each length holds its share of 5:7:5 with the unit's two heads. The halves lie as ip1 ip3 ip2 dp1 dp2 dp3 from the left edge to the centre, so that drive and detector wells meet only where dp1 faces ip2 (doc/failures.rst, 'Bridge redrawn with four units a segment'). Each segment has half its units in each row, and row B is row A turned by 180 degrees, so every segment has its centroid on the centre of the block. Each half segment sits in an n-well of its own, tapped on its outer side and tied to the segment's port, so the body capacitance of the units goes to the drive or buffer port instead of the substrate. The four 5 pF capacitors form a 2 x 2 array below, with the positive series capacitor top right and its shunt bottom left, and the negative pair on the other diagonal. Ports are labelled on Metal1 at the top edge (vss on the left substrate strip). Magic writes rhigh without nSD and EXTBlock, so layout/keet_bridge_implants.py adds both over the rhigh rows.
 
-| figure (signoff run signoff/keet_bridge.toml in the CI rehearsal of commit c3bcfc3, extracted layout) | value |
+| figure (signoff run signoff/keet_bridge.toml in the CI rehearsal of commit 640f801, extracted layout) | value |
 |---|---|
 | DRC (kit deck) | no violation |
 | LVS | 52 devices and 13 ports match |
@@ -227,7 +229,7 @@ The loop benches still simulate the lumped view, spice/keet_bridge_lumped.spice,
 
 keet_cb is drawn by layout/keet_cb.tcl from the kit's MOS generators, and `make layout` writes build/layout/keet_cb.gds. The six slices lie in one row in the order p1 n2 p3 | n3 p2 n1, so that each pair of a positive and a negative slice is mirrored about the row's centre and all three pairs share one centroid. Each slice has its two commutator gates and the PMOS cascodes of its class-A sources beside it, and the common-mode loop (the reference, the two sense pairs and the cascode-gate bias) and the six chopper inverters sit at the left end. The six chopper lines are full-width Metal3 tracks of equal length, shielded by vss on both sides. signoff/keet_cb.toml judges the drawn cell alone, and signoff/keet.toml simulates it extracted wherever a bench instantiates keet_cb whole. The cb bench opens the slices' local loops, so it instantiates their schematic subcircuits from spice/keet_cb.spice.
 
-| figure (signoff run signoff/keet_cb.toml in the CI rehearsal of commit c3bcfc3, extracted layout) | value |
+| figure (signoff run signoff/keet_cb.toml in the CI rehearsal of commit 640f801, extracted layout) | value |
 |---|---|
 | DRC (kit deck) | no violation |
 | LVS | 85 devices and 18 ports match |

@@ -74,20 +74,20 @@ From a 10 us supply ramp at typical, the drive-period frequency settles within 0
 
 ## Resolution
 
-The resolution of each speed comes from the real-number model (rtl/keet_model.sv), run by the model bench with the block parameters that it measures at the same corner. The model's noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It has two sources: the detector's output current noise, 3.58 pA/rtHz at tt (white, folded by the chopper), and the integrator's input noise, 60.2 nV/rtHz. The VCO's own phase noise is not in the model. The spreads below are the rms spread of 20 model conversions about their mean, in counts, at tt_1v20_27C (bench model, signoff sim on commit 2cadeac, and the fast series from the same parameters in make model-tb).
+The resolution of each speed comes from the real-number model (rtl/keet_model.sv), run by the model bench with the block parameters that it measures at the same corner. The model's noise is a .noise estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. It has two sources: the detector's output current noise, 3.58 pA/rtHz at tt (white, folded by the chopper), and the integrator's input noise, 60.2 nV/rtHz, both from .noise of the blocks with the clocks parked (bench/model_noise.sp). The VCO's own phase noise is not in the model. The spreads below are the rms spread of 20 model conversions about their mean, in counts (bench model in the CI rehearsal of commit 640f801). Only tt_1v20_27C carries a row.
 
-| speed | gate | counts at tt | rms spread (.noise estimate) | of which quantisation alone | 1 LSB in frequency |
-|---|---|---|---|---|---|
-| fast | 32 RTC periods, 976.6 us | 928 | 0.400 LSB | 0.44 LSB by hand | 0.108 % |
-| fine | 4096 RTC periods, 125 ms | 118,817 | 0.927 LSB | 0.433 LSB | 8.4 ppm |
+| speed | gate | counts at tt | rms spread at tt (.noise estimate) | quantisation alone at tt | at ss and ff | 1 LSB at tt |
+|---|---|---|---|---|---|---|
+| fast | 32 RTC periods, 976.6 us | 928 | 0.400 LSB | 0.44 LSB by hand | 0.218 and 0.490 LSB | 0.108 % |
+| fine | 4096 RTC periods, 125 ms | 118,817 | 0.927 LSB | 0.433 LSB | 0.600 and 1.068 LSB | 8.4 ppm |
 
-The fast gate is limited by the count's quantisation (a count of N or N + 1, with an rms of at most 0.5 LSB), and the fine gate by the detector noise (0.785 LSB from 4 f ρ (T/2)^1/2 / K_d by hand). The stretch row fine_spread_stretch asks at most 2 LSB.
+The fast gate is limited by the count's quantisation (a count of N or N + 1, with an rms of at most 0.5 LSB), and the fine gate by the detector noise (0.785 LSB from 4 f rho (T/2)^1/2 / K_d by hand). The stretch row fine_spread_stretch asks at most 2 LSB. At the typical sensitivity of 0.226 percent a kelvin, the spreads at tt are 0.19 K rms for the fast gate and 3.4 mK rms for the fine gate.
 
 ## Supply
 
 | figure | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | run |
 |---|---|---|---|---|
-| supply sensitivity, 1.08 to 1.32 V (at most 0.25 %) | 0.119 % | 0.165 % | 0.212 % | bench supply, CI rehearsal of commit c3bcfc3, schematic with keet_cb extracted |
+| supply sensitivity, 1.08 to 1.32 V (at most 0.25 %) | 0.119 % | 0.165 % | 0.212 % | bench supply, CI rehearsal of commit 640f801, schematic with keet_cb extracted |
 | shift under 50 mV 10 MHz ripple (at most 0.1 %) | 0.207 % | 0.084 % | 0.043 % | bench ripple, same run; missed at tt and pending |
 | supply current of the analog IP | 45.95 uA | 27.55 uA | 109.13 uA | bench loop, same run |
 
@@ -97,7 +97,7 @@ The controller adds 4.88 uA at the typical lock of 944 kHz, an estimate from the
 
 | block | area | source |
 |---|---|---|
-| keet_bridge | 36,872 um2 | drawn, signoff run of signoff/keet_bridge.toml, CI rehearsal of commit c3bcfc3 |
+| keet_bridge | 36,872 um2 | drawn, signoff run of signoff/keet_bridge.toml, CI rehearsal of commit 640f801 |
 | keet_cb | 3,588 um2 | drawn, the same run of signoff/keet_cb.toml |
 | keet_conv | 20,093 um2 die (4,705 um2 of cells) | routed by make flow |
 | keet_ota | at least 34,566 um2 | not drawn; the cap_cmim area of its schematic |
