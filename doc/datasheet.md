@@ -38,7 +38,7 @@ A fast conversion takes 32 RTC periods (976.6 us) plus up to two for synchronisa
 
 ## Frequency against temperature
 
-The table gives the locked ck frequency of the whole IP with keet_bridge and keet_cb extracted from their layouts and every other block as its schematic, at each corner's process, passives and supply and at five temperatures. Each run starts with vctrl and the holds at 0.6 V, settles for 24 drive periods and averages the last 25 (bench near_lock in doc/datasheet/keet_extracted.toml, `make datasheet-runs` on commit 7dbbad2, 24 to 35 minutes a run; eight of the fifteen runs went through an earlier form of the target, which ran a corner's temperatures one after another in one signoff sim call). The lock error is against four times the .ac zero-phase frequency of the extracted bridge with its drive in the same deck. doc/datasheet/temperature.csv holds the same figures, written by tools/datasheet.py (`make datasheet`), which also draws the plots.
+The table gives the locked ck frequency of the whole IP with keet_bridge and keet_cb extracted from their layouts and every other block as its schematic, at each corner's process, passives and supply and at five temperatures. Each run starts with vctrl and the holds at 0.6 V, settles for 24 drive periods and averages the last 25 (bench near_lock in doc/datasheet/keet_extracted.toml, `make datasheet-runs` on commit 7dbbad2, 24 to 35 minutes a run; nine of the fifteen runs went through an earlier form of the target, which ran a corner's temperatures one after another in one signoff sim call). The lock error is against four times the .ac zero-phase frequency of the extracted bridge with its drive in the same deck. doc/datasheet/temperature.csv holds the same figures, written by tools/datasheet.py (`make datasheet`), which also draws the plots.
 
 | temperature | tt_1v20_27C ck | lock error | ss_1v08_m35C ck | lock error | ff_1v32_125C ck | lock error |
 |---|---|---|---|---|---|---|
