@@ -37,6 +37,8 @@ def simulate(folder, deck, header, netlist):
     """Run bench/DECK.sp in its own folder, with the corner's header and cells, and return its log."""
     run = folder / deck
     run.mkdir(parents=True, exist_ok=True)
+
+    # Load the kit's compiled devices, because ngspice reads .spiceinit from its run folder
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     init += [f"osdi {osdi / name}.osdi" for name in OSDI]
