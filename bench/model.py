@@ -6,11 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from measure import post  # noqa: E402
-from measure.figures import mean_frequency  # noqa: E402
+from measure.figures import mean_frequency, shift_pct  # noqa: E402
 from measure.waveform import MeasurementError, read_trace, rising_edges  # noqa: E402
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -74,14 +76,6 @@ def value(log, name):
     return float(found[-1])
 
 
-def interpolate(points, x):
-    """Piecewise-linear y(x) through points sorted by x, extended by the end segments."""
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        if x <= x2 or (x2, y2) == points[-1]:
-            return y1 + (y2 - y1) * (x - x1) / (x2 - x1)
-    raise MeasurementError("too few points to interpolate")
-
-
 def lock_point(curve, target):
     """vctrl where the rising part of the VCO curve meets target, and the slope there."""
     for (v1, f1), (v2, f2) in zip(curve, curve[1:]):
@@ -113,7 +107,8 @@ def main():
     kd = -cint * (drift_high - drift_low) / ((f_high - f_low) / f0)
 
     # Take the VCO gain over the middle of the control range, and at the lock point
-    kvco = (interpolate(curve, 0.8) - interpolate(curve, 0.4)) / 0.4
+    volts, hertz = zip(*curve)
+    kvco = (np.interp(0.8, volts, hertz) - np.interp(0.4, volts, hertz)) / 0.4
     try:
         vctrl_lock, kvco_lock = lock_point(curve, 4 * f_zero)
     except MeasurementError as error:
@@ -129,7 +124,7 @@ def main():
         print(f"kvco_lock_mhz_per_v = {kvco_lock / 1e6:.4f}")
         print(f"gain_per_update = {0.8 * kd * kvco_lock / (cint * f0 * 4 * f0):.4f}")
     print(f"kd_ua = {kd * 1e6:.4f}")
-    print(f"detector_zero_pct = {100 * (f_zero / f0 - 1):.4f}")
+    print(f"detector_zero_pct = {shift_pct(f_zero, f0):.4f}")
     sys.stdout.flush()
 
     # Estimate the noise densities from .noise
@@ -163,7 +158,7 @@ def main():
     fine_spread = value(run.stdout, "fine_spread_lsb")
     quantisation = value(run.stdout, "fine_spread_quantisation_lsb")
     fast_spread = value(run.stdout, "fast_spread_lsb")
-    print(f"model_lock_error_pct = {100 * (model_fck / (4 * f0) - 1):.4f}")
+    print(f"model_lock_error_pct = {shift_pct(model_fck, 4 * f0):.4f}")
     print(f"fine_spread_lsb = {fine_spread:.3f}")
     print(f"fine_spread_quantisation_lsb = {quantisation:.3f}")
     print(f"fast_spread_lsb = {fast_spread:.3f}")
@@ -173,8 +168,8 @@ def main():
     lock, _ = simulate(folder, "near_lock", header, netlist)
     transistor_fck = post.plateau_frequencies(lock, ("lock",))["lock"]
 
-    print(f"transistor_lock_error_pct = {100 * (transistor_fck / (4 * f0) - 1):.4f}")
-    print(f"error_pct = {abs(100 * (model_fck / transistor_fck - 1)):.4f}")
+    print(f"transistor_lock_error_pct = {shift_pct(transistor_fck, 4 * f0):.4f}")
+    print(f"error_pct = {abs(shift_pct(model_fck, transistor_fck)):.4f}")
     return 0
 
 
