@@ -96,6 +96,8 @@ Every figure below is from the CI rehearsal of commit 640f801 (`bash .ci/run` on
 | bridge_centre_extracted (keet_bridge) | bridge | -2 to 2 % | +0.22 % |  |  | met | extracted |
 | cb_input_resistance (keet_cb) | cb_drawn | at most 0.2 % of its segment | 0.103 % | 0.106 % | 0.093 % | met | extracted |
 
+The figure of supply_sensitivity is the largest shift of the locked frequency at 1.08 or 1.32 V from its value at 1.20 V.
+
 The ripple shift misses at typical after three attempts, and the skew between each segment's drive and chopper edges, the drawn bridge in the loop benches and the trim of the outer segments are still open (signoff/pending). With both drawn blocks extracted, outside CI, the whole IP locks at -0.245, -0.112 and -1.017 percent at tt, ss and ff, each at its corner's own temperature (bench near_lock, make datasheet-runs on commit 7dbbad2, in the datasheet), against -0.284, -0.147 and -1.061 percent with the lumped bridge above. The block benches ran at six crossings of MOS and passive corners outside CI on commit 157f101, before the cascoded buffer, the redrawn bridge and the 20 pF Cint (make crossings, doc/crossings.rst), and have not been run again (pending row crossings). The flow and logic rows stand at one corner, because their benches run with no SPICE corner (the flow times its own slow and fast Liberty corners). The testbench gave 0 failures, and 10 with the planted logic fault applied to a copy (make logic, run earlier on the same RTL). The z-domain model of the sampled loop that sets the gain per drive period is in doc/loop_dynamics.rst.
 
 ## Blocks

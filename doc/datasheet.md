@@ -87,7 +87,7 @@ The fast gate is limited by the count's quantisation (a count of N or N + 1, wit
 
 | figure | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | run |
 |---|---|---|---|---|
-| supply sensitivity, 1.08 to 1.32 V (at most 0.25 %) | 0.119 % | 0.165 % | 0.212 % | bench supply, CI rehearsal of commit 640f801, schematic with keet_cb extracted |
+| largest shift at 1.08 or 1.32 V from the value at 1.20 V (at most 0.25 %) | 0.119 % | 0.165 % | 0.212 % | bench supply, CI rehearsal of commit 640f801, schematic with keet_cb extracted |
 | shift under 50 mV 10 MHz ripple (at most 0.1 %) | 0.207 % | 0.084 % | 0.043 % | bench ripple, same run; missed at tt and pending |
 | supply current of the analog IP | 45.95 uA | 27.55 uA | 109.13 uA | bench loop, same run |
 
