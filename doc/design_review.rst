@@ -192,3 +192,21 @@ The design with 13 of 23 items met in CI was read netlist by netlist against its
      - tests that cannot catch a factor of 2
      - Known-answer tests of the lock, supply and ripple post steps on synthetic runs, with unequal levels in both orders and tolerances that fail a doubled shift, swapped runs or a doubled settling time.
      - pytest (tests/test_measure.py, 39 cases); each of a doubled shift, swapped runs and a doubled settle_us planted in a scratch copy of measure/post.py failed two or three of them
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The supply figure was named "supply sensitivity, 1.08 to 1.32 V", which reads as the whole movement over that range.
+     - misleads a supply budget
+     - Named as the largest shift from 1.20 V, with the movement beside it.
+     - bench supply

@@ -259,7 +259,7 @@ The kit's rhigh mismatch library draws its sheet-resistance factor as gauss(1, 1
 CI run time
 -----------
 
-The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks. The CI rehearsal of commit abe57b0, with the lock bench, the windowed supply and ripple decks and the integrator in the mismatch bench, took 71.2 minutes and 457 minutes of CPU on 8 cores: 56.9 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (44.5 minutes), and 13.9 minutes for the planted faults. The loop deck at ff took 31.9 minutes there, against 57.5 minutes in the rehearsal of commit d237711, with the same figures to the last digit. The controller's RTL changed between the two and the other runs on the cores differed, and which of these saved the time was not traced. Under 30 minutes the work must come from fewer and shorter transients, which the loop damping (entry 'Loop ringing at a gain of 0.59 a drive period') and a faster divider (pending row ripple_path) would allow. The CI rehearsal of commit 8de5d5c took 68 minutes, of which the three planted faults took 16.0 minutes, most of it the divider fault, which reruns the loopgain bench at every corner. The skew bench would catch that fault in a few minutes, but it is not in the design (entry 'Equal loads on the eight phase lines (second attempt on lock_skew)'), so the divider fault still reads loopgain (pending row divider_fault_bench). The CI rehearsal of commit c3bcfc3, with the loop deck at xtrtol 4, took 75.6 minutes and 475 minutes of CPU: 60.8 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (45.2 minutes) and the loop deck at ff took 36.4 minutes, and 14.3 minutes for the planted faults. With the model bench, the CI rehearsal of commit 640f801 took 86.5 minutes and 503 minutes of CPU, against 75.6 and 475 for commit c3bcfc3. signoff started the model bench 47 minutes into the spec rows, after every deck bench, and its three runs of 17 to 23 minutes set the end of that phase, with at least five of the eight cores idle in its last 12 minutes. Most of each run is its lock of the whole IP, which needs no block parameter and could run beside the block decks, but that was not tried.
+The CI of the design before the lock bench took 44 and 74 minutes in two runs (the review's rehearsal of commit f2ad7d7 and the rehearsal of commit d237711), against the aim of 30 minutes. The loop deck sets the floor: its 1.09 ms of the whole IP with the co-simulated controller took 57.5 minutes at ff_1v32_125C. The lock, supply and ripple decks and 30 mismatch samples add to it, and the planted faults run after the other checks. The CI rehearsal of commit abe57b0, with the lock bench, the windowed supply and ripple decks and the integrator in the mismatch bench, took 71.2 minutes and 457 minutes of CPU on 8 cores: 56.9 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (44.5 minutes), and 13.9 minutes for the planted faults. The loop deck at ff took 31.9 minutes there, against 57.5 minutes in the rehearsal of commit d237711, with the same figures to the last digit. The controller's RTL changed between the two and the other runs on the cores differed, and which of these saved the time was not traced. Under 30 minutes the work must come from fewer and shorter transients, which the loop damping (entry 'Loop ringing at a gain of 0.59 a drive period') and a faster divider (pending row ripple_path) would allow. The CI rehearsal of commit 8de5d5c took 68 minutes, of which the three planted faults took 16.0 minutes, most of it the divider fault, which reruns the loopgain bench at every corner. The skew bench would catch that fault in a few minutes, but it is not in the design (entry 'Equal loads on the eight phase lines (second attempt on lock_skew)'), so the divider fault still reads loopgain (pending row divider_fault_bench). The CI rehearsal of commit c3bcfc3, with the loop deck at xtrtol 4, took 75.6 minutes and 475 minutes of CPU: 60.8 minutes for the spec rows, where the supply deck at ss_1v08_m35C ran longest (45.2 minutes) and the loop deck at ff took 36.4 minutes, and 14.3 minutes for the planted faults. With the model bench, the CI rehearsal of commit 640f801 took 86.5 minutes and 503 minutes of CPU, against 75.6 and 475 for commit c3bcfc3. signoff started the model bench 47 minutes into the spec rows, after every deck bench, and its three runs of 17 to 23 minutes set the end of that phase, with at least five of the eight cores idle in its last 12 minutes. Most of each run is its lock of the whole IP, which needs no block parameter and could run beside the block decks, but that was not tried. The CI rehearsal of commit 04a8941, which changed only documents, took 89.8 minutes and 525 minutes of CPU, with the model bench started 49.5 minutes into the spec rows.
 
 
 Buffer bench at the fast and cold crossing

@@ -62,7 +62,7 @@ The analog top cell is keet (spice/keet.spice). The controller keet_conv (rtl/ke
 
 ## Results
 
-Every figure below is from the CI rehearsal of commit 640f801 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which passed in 86.5 minutes. Its `signoff run signoff/keet.toml` ended SIGNOFF OPEN, with 24 of 25 spec items met, the one failure (ripple_shift) on the pending list and all three planted faults caught, and signoff/keet_bridge.toml and signoff/keet_cb.toml ended SIGNOFF PASS. Every circuit figure equals that of the rehearsal of commit c3bcfc3, because no circuit changed between them. In the benches of the whole IP, keet_cb is simulated extracted from its layout and keet_bridge as its schematic view of one rhigh a half segment (the view column says "schematic, keet_cb extracted"). A pending row gives its best figure here and its cause in the doc/failures.rst entry named in brackets.
+Every figure below is from the CI rehearsal of commit 640f801 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which passed in 86.5 minutes. Its `signoff run signoff/keet.toml` ended SIGNOFF OPEN, with 24 of 25 spec items met, the one failure (ripple_shift) on the pending list and all three planted faults caught, and signoff/keet_bridge.toml and signoff/keet_cb.toml ended SIGNOFF PASS. Every circuit figure equals that of the rehearsal of commit c3bcfc3, because no circuit changed between them. The CI rehearsal of commit 04a8941, which changed only documents, gave every figure of the table again with the same verdicts. In the benches of the whole IP, keet_cb is simulated extracted from its layout and keet_bridge as its schematic view of one rhigh a half segment (the view column says "schematic, keet_cb extracted"). A pending row gives its best figure here and its cause in the doc/failures.rst entry named in brackets.
 
 | row | bench | limit | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C | state | view |
 |---|---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ Every figure below is from the CI rehearsal of commit 640f801 (`bash .ci/run` on
 | bridge_centre_extracted (keet_bridge) | bridge | -2 to 2 % | +0.22 % |  |  | met | extracted |
 | cb_input_resistance (keet_cb) | cb_drawn | at most 0.2 % of its segment | 0.103 % | 0.106 % | 0.093 % | met | extracted |
 
-The figure of supply_sensitivity is the largest shift of the locked frequency at 1.08 or 1.32 V from its value at 1.20 V.
+The figure of supply_sensitivity is the largest shift of the locked frequency at 1.08 or 1.32 V from its value at 1.20 V. The movement from 1.08 to 1.32 V is larger, because the frequency rises with the supply and the two shifts add: +0.204, +0.258 and +0.361 percent of the 1.20 V value at tt, ss and ff (bench supply, CI rehearsal of commit 04a8941, schematic with keet_cb extracted).
 
 The ripple shift misses at typical after three attempts, and the skew between each segment's drive and chopper edges, the drawn bridge in the loop benches and the trim of the outer segments are still open (signoff/pending). With both drawn blocks extracted, outside CI, the whole IP locks at -0.245, -0.112 and -1.017 percent at tt, ss and ff, each at its corner's own temperature (bench near_lock, make datasheet-runs on commit 7dbbad2, in the datasheet), against -0.284, -0.147 and -1.061 percent with the lumped bridge above. The block benches ran at six crossings of MOS and passive corners outside CI on commit 157f101, before the cascoded buffer, the redrawn bridge and the 20 pF Cint (make crossings, doc/crossings.rst), and have not been run again (pending row crossings). The flow and logic rows stand at one corner, because their benches run with no SPICE corner (the flow times its own slow and fast Liberty corners). The testbench gave 0 failures, and 10 with the planted logic fault applied to a copy (make logic, run earlier on the same RTL). The z-domain model of the sampled loop that sets the gain per drive period is in doc/loop_dynamics.rst.
 
@@ -136,20 +136,20 @@ The benches are plain ngspice decks in bench/, and a post step in measure/ measu
 
 ### Run times
 
-The minutes below are the wall time of each run in the CI rehearsal of commit 640f801, from its deck to its last file (the post step or the command's log), with up to eight runs sharing the 8 cores. The whole `bash .ci/run` took 86.5 minutes and 503 minutes of CPU (user and system time of the machine over the run, which ran nothing else). Of that, `signoff run signoff/keet.toml` took 70.5 minutes for the spec rows and 15.6 minutes for the three planted faults, which rerun their rows at every corner, and the two drawn blocks took less than a minute together. signoff started the model bench 47 minutes into the spec rows, after the decks, so its three runs set the end of that phase. On a machine with fewer cores the total grows towards the CPU time divided by the cores, and the longest runs (supply at ss, loop at ff, ripple at ss) set the floor.
+The minutes below are the wall time of each run in the CI rehearsal of commit 04a8941, from its deck to its last file (the post step or the command's log), with up to eight runs sharing the 8 cores. The whole `bash .ci/run` took 89.8 minutes and 525 minutes of CPU (user and system time of the machine over the run, which ran nothing else). Of that, `signoff run signoff/keet.toml` took 72.9 minutes for the spec rows and 16.4 minutes for the three planted faults, which rerun their rows at every corner, and the two drawn blocks took less than a minute together. signoff started the model bench 49.5 minutes into the spec rows, after the decks, so its three runs set the end of that phase. On a machine with fewer cores the total grows towards the CPU time divided by the cores, and the longest runs (supply at ss, loop at ff, ripple at ss) set the floor.
 
 | bench | tt_1v20_27C | ss_1v08_m35C | ff_1v32_125C |
 |---|---|---|---|
-| supply | 34.7 | 42.0 | 26.6 |
-| ripple | 29.2 | 33.4 | 20.8 |
-| loop | 21.2 | 14.4 | 34.3 |
-| lock | 18.2 | 15.1 | 22.4 |
-| model | 23.2 | 18.8 | 17.3 |
-| mismatch (30 samples) | 24.2 from the first start to the last end | | |
-| loopgain | 6.6 | 6.2 | 7.7 |
-| vco (-35 C and 125 C) | 2.0 and 2.2 | 1.3 and 1.6 | 2.9 and 3.1 |
-| ota | 0.3 | 0.3 | 0.3 |
-| cb, bias, bridge | under 0.1 each | | |
+| supply | 36.7 | 43.6 | 28.3 |
+| ripple | 30.2 | 35.2 | 21.8 |
+| loop | 22.9 | 15.6 | 36.9 |
+| lock | 19.7 | 16.6 | 24.7 |
+| model | 23.4 | 19.3 | 17.6 |
+| mismatch (30 samples) | 23.9 from the first start to the last end | | |
+| loopgain | 7.0 | 6.5 | 8.2 |
+| vco (-35 C and 125 C) | 1.9 and 2.2 | 1.3 and 1.6 | 3.0 and 3.2 |
+| ota | 0.4 | 0.4 | 0.3 |
+| cb, bias, bridge | 0.1 or less each | | |
 | flow, logic (no corner) | 1.5 and 1.4 | | |
 
 ## Supply current
