@@ -92,7 +92,7 @@ The fast gate is limited by the count's quantisation (a count of N or N + 1, wit
 | shift under 50 mV 10 MHz ripple (at most 0.1 %) | 0.207 % | 0.084 % | 0.043 % | bench ripple, same run; missed at tt and pending |
 | supply current of the analog IP | 45.95 uA | 27.55 uA | 109.13 uA | bench loop, same run |
 
-The locked frequency rises with the supply at every corner. Against the value at 1.20 V it lies 0.119, 0.165 and 0.212 percent lower at 1.08 V and 0.084, 0.093 and 0.149 percent higher at 1.32 V at tt, ss and ff, so the movement over the whole range is the sum of the two shifts (bench supply, CI rehearsal of commit 04a8941, whose largest shifts equal those of commit 640f801).
+The locked frequency rises with the supply at every corner, and the shift at 1.08 V is the larger one. The movement over the whole range is therefore the largest shift above plus the rise at 1.32 V, which is 0.084, 0.093 and 0.149 percent at tt, ss and ff (bench supply, CI rehearsal of commit 04a8941, whose largest shifts equal those of commit 640f801).
 
 The controller adds 4.88 uA at the typical lock of 944 kHz, an estimate from the flow's power report on its routed layout with OpenSTA's default activity (make flow). The IP therefore draws about 50.8 uA at typical, against the 100 uA row.
 
